@@ -1,0 +1,58 @@
+dc: photocurrent 0 to 20 uA at a fixed trim code; linearity, span, dark level, LSB and DAC droop
+* Figures: lin_pct_fs and span_mv (post script, from dc.raw), lsb_mv, dark_mid_lsb, dac_droop_lsb (here).
+.param code = 32
+.param half = 0
+.include $ROOT/ip/tr_top.spice
+.include $ROOT/bench/photodiode.spice
+.include $ROOT/bench/fixture.spice
+xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
+vsup vsrc 0 dc {vdd}
+vctl ctl 0 dc 0
+* Replica trim DAC held at code 63, its output forced to the photodiode node's voltage, to read the DAC's current
+* as the node moves with the photocurrent (a bench copy with its own bias copy; the IP's DAC is not touched).
+xbr vddp 0 0 nc_bp nc_bn nc_cg nc_bd ibr tr_bias
+xdr vddp 0 iinr dr1 dr1 dr1 dr1 dr1 dr1 0 ibr tr_trimdac
+vdr1 dr1 0 dc {vdd}
+eiin iinf 0 iin 0 1
+vmeas iinf iinr dc 0
+.control
+set num_threads=1
+dc vctl 0 20 0.5
+let iph = v(ctl)*1e-6
+write dc.raw iph v(vout)
+* dark level at the ends and the middle of the code range
+alterparam code = 0
+reset
+op
+let vd = v(vout)
+set vd0 = $&vd
+alterparam code = 63
+reset
+op
+let vd = v(vout)
+set vd63 = $&vd
+alterparam code = 32
+reset
+op
+let vd = v(vout)
+set vd32 = $&vd
+let lsb = ($vd63 - $vd0)/63
+let lsb_mv = lsb*1e3
+let dark_mid_lsb = ($vd32 - v(vrefs))/lsb
+let dark32_mv = $vd32*1e3
+echo "lsb_mv = $&lsb_mv"
+echo "dark_mid_lsb = $&dark_mid_lsb"
+echo "dark32_mv = $&dark32_mv"
+set lsbv = $&lsb
+* DAC droop at code 63 over the photocurrent range, in LSB of the DAC's own step
+alterparam code = 63
+reset
+dc vctl 0 20 20
+let idac = i(vmeas)
+let ilsb = abs(idac[0])/63
+let ilsb_na = ilsb*1e9
+let dac_droop_lsb = abs(idac[0] - idac[1])/ilsb
+echo "dac_droop_lsb = $&dac_droop_lsb"
+echo "ilsb_na = $&ilsb_na"
+.endc
+.end

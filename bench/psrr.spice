@@ -1,0 +1,20 @@
+psrr: rejection of a 100 kHz supply ripple at 10 uA (transient, sine fit over whole periods in the post script)
+* The ripple is a 10 mV sine on the supply source, behind the 10 Ohm source impedance; the post script fits it at
+* the IP's supply pin (vdd), at vout, and at the photodiode node (vpd). Figures: psrr_db, pd_follow.
+.param iin_ua = 10
+.param code = 32
+.param half = 0
+.include $ROOT/ip/tr_top.spice
+.include $ROOT/bench/photodiode.spice
+.include $ROOT/bench/fixture.spice
+xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
+vsup vsrc 0 dc {vdd} sin({vdd} 10m 100k 10u)
+vctl ctl 0 dc {iin_ua}
+.control
+set num_threads=1
+tran 20n 80u 10u
+let vdd = v(vddp)
+let vpd = v(iin)
+write psrr.raw vdd v(vout) vpd
+.endc
+.end
