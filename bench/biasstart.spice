@@ -21,9 +21,10 @@ xbufn cmpn_o cmpn vddp 0 sg13g2_buf_1
 vsup vramp 0 pwl(0 0 {ramp_us*1u} {vdd})
 vrip vsrc vramp pulse(-10m 10m 0 5n 5n 4.995u 10u)
 vctl ctl 0 dc 0
+.tran 20n {tstop} uic
 .control
 set num_threads=1
-tran 20n $&tstop uic
+run
 let vdd = v(vddp)
 let ibias = i(vib)
 let istart = i(visu)

@@ -1,0 +1,118 @@
+"""Post script of the `frontend` bench: power-up, calibration and span of the whole circuit.
+
+Vectors: time, vdd, vout, vref (the comparator's reference pin), done, cmp_clk, d0..d5,
+dh (logic levels in volts at the IP's pins), ibias (A). Tr is the ripple period,
+Tc the clock period, tstep the time of the 0 -> 20 uA photocurrent step.
+  VDD            = mean of vdd over [tstep - Tr, tstep]; logic threshold VDD/2
+  t_pu           = first time vdd >= 0.9 * VDD
+  t_s1           = first rising edge of cmp_clk (first strobe)
+  t_done         = last rising edge of done before tstep; done must be high at tstep
+  offset_raw_mv  = mean(vout - vref) over [t_s1 - Tr, t_s1]       (window after t_pu)
+  dark_final     = mean(vout) over [tstep - Tr, tstep]
+  offset_cal_mv  = mean(vout - vref) over [tstep - Tr, tstep]      (window after t_done)
+  t_settle       = last time before tstep with |vout - dark_final| > 1 mV
+  cal_cycles     = ceil((max(t_done, t_settle) - t_pu) / Tc)
+  t_bias         = first time before tstep after which ibias stays within 5% of its mean
+                   over [tstep - Tr, tstep]
+  strobe_margin_cycles = floor((t_s1 - t_bias) / Tc)
+  code           = d5..d0 at tstep, binary; trim_margin_lsb = min(code, 63 - code); half = dh
+  span_mv        = mean(vout) over the record's last whole ripple period - dark_final
+                   (window after tstep)
+"""
+
+import math
+import sys
+
+if __package__ in (None, ""):  # run as a file: python3 meas/post_frontend.py
+    from pathlib import Path
+    sys.path[0] = str(Path(__file__).resolve().parent.parent)
+
+
+from meas import MeasError, cli
+from meas.fit import crossings, first_at_or_above, settle_time, value_at, window_mean
+from meas.raw import check_time, read_raw
+
+BENCH = "frontend"
+BITS = [f"d{i}" for i in range(6)]
+SETTLE_BAND = 1e-3   # V, dark level settled within +/- 1 mV
+BIAS_BAND = 0.05     # bias within 5% of its end value
+CYCLE_TOL = 1e-6     # cycles: a count that is whole to this is not rounded up
+
+
+def logic_level(t, v, t0, vdd, name):
+    """0 or 1 of a pin at time t0: below 0.3*VDD or above 0.7*VDD, else an error."""
+    v0 = value_at(t, v, t0)
+    if v0 <= 0.3 * vdd:
+        return 0
+    if v0 >= 0.7 * vdd:
+        return 1
+    raise MeasError(f"{name} = {v0:.3g} V at {t0:.6g} s is no logic level (VDD {vdd:.3g} V)")
+
+
+def measure(argv=None):
+    p = cli.parser(BENCH, __doc__)
+    p.add_argument("--clk-period", type=float, default=1e-6, help="clock period, s (1e-6)")
+    p.add_argument("--ripple-period", type=float, default=10e-6, help="VDD ripple period, s (10e-6)")
+    p.add_argument("--tstep", type=float, required=True, help="time of the 0 -> 20 uA photocurrent step, s")
+    args = p.parse_args(argv)
+    names = ["time", "v(vdd)", "v(vout)", "v(vref)", "v(done)", "v(cmp_clk)", "v(dh)", "ibias"]
+    names += [f"v({b})" for b in BITS]
+    rec = read_raw(cli.raw_path(args, BENCH), names)
+    t = check_time(rec["time"])
+    vdd, vout, vref, ibias = rec["v(vdd)"], rec["v(vout)"], rec["v(vref)"], rec["ibias"]
+    tr, tc, tstep = args.ripple_period, args.clk_period, args.tstep
+
+    vdd_final = window_mean(t, vdd, tstep, tr)
+    if not vdd_final > 0:
+        raise MeasError(f"VDD before the step is {vdd_final:.3g} V: the supply never came up")
+    t_pu = first_at_or_above(t, vdd, 0.9 * vdd_final)
+    half_vdd = 0.5 * vdd_final
+
+    strobes = crossings(t, rec["v(cmp_clk)"], half_vdd, "rising")
+    if strobes.size == 0:
+        raise MeasError("cmp_clk never rises: no strobe")
+    t_s1 = float(strobes[0])
+    before = t < tstep
+    done_edges = crossings(t[before], rec["v(done)"][before], half_vdd, "rising")
+    if done_edges.size == 0:
+        raise MeasError("done never rises before the step")
+    t_done = float(done_edges[-1])
+    if logic_level(t, rec["v(done)"], tstep, vdd_final, "done") != 1:
+        raise MeasError("done is low at the step")
+
+    if t_s1 - tr < t_pu:
+        raise MeasError(f"raw offset window starts at {t_s1 - tr:.6g} s, before power-up at {t_pu:.6g} s")
+    offset_raw = window_mean(t, vout - vref, t_s1, tr)
+    if tstep - tr < t_done:
+        raise MeasError(f"calibrated offset window starts at {tstep - tr:.6g} s, before done at {t_done:.6g} s")
+    dark_final = window_mean(t, vout, tstep, tr)
+    offset_cal = window_mean(t, vout - vref, tstep, tr)
+    t_settle = settle_time(t[before], vout[before], dark_final, SETTLE_BAND)
+    cal_cycles = math.ceil((max(t_done, t_settle) - t_pu) / tc - CYCLE_TOL)
+
+    i_end = window_mean(t, ibias, tstep, tr)
+    if i_end == 0:
+        raise MeasError("bias current is zero before the step")
+    t_bias = settle_time(t[before], ibias[before], i_end, BIAS_BAND * abs(i_end))
+    strobe_margin = math.floor((t_s1 - t_bias) / tc + CYCLE_TOL)
+
+    code = sum(logic_level(t, rec[f"v({b})"], tstep, vdd_final, b) << i for i, b in enumerate(BITS))
+    half = logic_level(t, rec["v(dh)"], tstep, vdd_final, "dh")
+    if t[-1] - tr < tstep:
+        raise MeasError(f"span window starts at {t[-1] - tr:.6g} s, before the step at {tstep:.6g} s")
+    span = window_mean(t, vout, t[-1], tr) - dark_final
+
+    return [
+        ("cal_cycles", int(cal_cycles)),
+        ("offset_raw_mv", offset_raw * 1e3),
+        ("offset_cal_mv", offset_cal * 1e3),
+        ("span_mv", span * 1e3),
+        ("strobe_margin_cycles", int(strobe_margin)),
+        ("trim_margin_lsb", min(code, 63 - code)),
+        ("code", code),
+        ("half", half),
+    ]
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run(BENCH, measure))
