@@ -11,11 +11,8 @@ frontend: the whole front end with the search logic: power-up, dark-level search
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/logic_io.spice
 * The reference, the photodiode and the ADC load as in the other benches (the code comes from the logic here).
-.param vref = 0.1847
+.include $ROOT/bench/reference.spice
 rsup vsrc vddp 10
-vrefs vrefs 0 dc {vref}
-rref vrefs vrefp 1k
-xcref vrefp 0 cap_cmim w=36u l=36u
 xpd iin ctl photodiode
 xcadc vout 0 cap_cmim w=36u l=36u
 xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top

@@ -38,16 +38,16 @@ Xsi gp su vsu vss sg13_lv_nmos w=1u l=0.5u ng=1         ; injection: pulls gp lo
 Xcsu su vss cparasitic c=2f
 
 * Output legs from the PMOS line gp (each a unit of W2/L4 = 1/3 of Xp2, ~0.85 uA).
-Xl1 vbn gp vdd vdd sg13_lv_pmos w=2u l=16u ng=1         ; leg into the NMOS line
+Xl1 vbn gp vdd vdd sg13_lv_pmos w=4u l=32u ng=1         ; leg into the NMOS line
 Xbn vbn vbn vss vss sg13_lv_nmos w=4u l=40u ng=1        ; NMOS line diode: long L, low gm/I (noise), L matches I_fix
 Xl2 vbp vbn vss vss sg13_lv_nmos w=4u l=40u ng=1        ; NMOS leg into the PMOS line
-Xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=16u ng=1        ; PMOS line diode, the same size as the core's Mpb
-Xl3 vbd gp vdd vdd sg13_lv_pmos w=4u l=16u ng=1         ; leg into the feedback-device replica
-Xbd vbd vbd vss vss sg13_lv_nmos w=24u l=6u ng=2        ; replica of Mcs (W10/L2) at 3.3x density: vbd = VGS_cs + ~65 mV
+Xbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=32u ng=1        ; PMOS line diode, the same size as the core's Mpb
+Xl3 vbd gp vdd vdd sg13_lv_pmos w=8u l=32u ng=1         ; leg into the feedback-device replica
+Xbd vbd vbd vss vss sg13_lv_nmos w=32u l=12u ng=4        ; replica of Mcs (W10/L2) at 3.3x density: vbd = VGS_cs + ~65 mV
 Xl4 vbcg gp vdd vdd sg13_lv_pmos w=2u l=16u ng=1        ; leg into the common-gate line
 Xcg1 vbcg vbcg cg0 vss sg13_lv_nmos w=1u l=1u ng=1      ; replica of the core's Mcg (W20/L1) at ~1 uA/um
 Xcg0 cg0 cg0 vss vss sg13_lv_nmos w=3u l=1u ng=1        ; ground-referenced diode: sets the photodiode node (~0.3 V)
-Xl5 ibdac gp vdd vdd sg13_lv_pmos w=1u l=16u ng=1       ; DAC reference, ~0.43 uA (1/6 of a branch)
+Xl5 ibdac gp vdd vdd sg13_lv_pmos w=2.2u l=32u ng=1      ; DAC reference, ~0.43 uA (1/6 of a branch)
 
 * Decoupling of the lines that reach the input node (ripple and noise), kit MIM capacitors.
 Xc1 vbcg vss cap_cmim w=20u l=20u                        ; ~0.6 pF on the common-gate line

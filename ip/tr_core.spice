@@ -30,7 +30,7 @@ Xm4a d4 g4 vss vss sg13_lv_nmos w=5u l=4u ng=1        ; triode pair, half A: at 
 Xm4b d4 g4 vss vss sg13_lv_nmos w=5u l=4u ng=1        ; triode pair, half B: drawn interleaved with A
 Xmcs y vbd d4 vss sg13_lv_nmos w=80u l=6u ng=8       ; feedback device: common gate at 1 uA, weak inversion; its VGS noise is Vd
 *                                                     noise (I/Vd ~ 260 uS to the input), hence 480 um^2
-Xmpb y vbp vdd vdd sg13_lv_pmos w=4u l=16u ng=1      ; feedback branch current Ib = 1 uA; its noise reaches the input 1:1: 64 um^2
+Xmpb y vbp vdd vdd sg13_lv_pmos w=8u l=32u ng=1      ; feedback branch current Ib = 1 uA; its noise reaches the input 1:1: 64 um^2
 Xmp3 y m vdd vdd sg13_lv_pmos w=1.2u l=9u ng=1       ; I_in/120 added to Ib: Mcs's VGS then rises as y rises and cancels the
 *                                                     drain-induced fall of its VGS (this kit's NMOS has an early voltage of
 *                                                     ~1.6 V at L=2 in weak inversion), which moved Vd 7 mV over the range

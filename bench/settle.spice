@@ -1,0 +1,45 @@
+settle: dark settling of the output after the trim code steps from 32 to {code} (the search's slot length)
+* In the dark, the code steps at 10 us from 32 to {code} through the kit buffers; the figure is the time from the
+* step until vout stays within 1/4 LSB of its final value (LSB from the dc bench's typical figure, 1.66 mV, so
+* the band is 0.41 mV). Figure: settle_us. The search gives each bit SLOT - 1 = 4 cycles (4 us) to settle.
+.param code = 0
+.param half = 0
+.param tsw = 10u
+.param band = 0.41m
+.param b0 = {code - 2*floor(code/2)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+.include $ROOT/ip/tr_top.spice
+.include $ROOT/bench/photodiode.spice
+.include $ROOT/bench/reference.spice
+.include $ROOT/bench/codebuf.spice
+rsup vsrc vddp 10
+vsup vsrc 0 dc {vdd}
+xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
+xpd iin ctl photodiode
+xcadc vout 0 cap_cmim w=36u l=36u
+vctl ctl 0 dc 0
+* code 32 until tsw, then {code} (bit 5 falls, the others rise as the target needs), 1 ns edges
+vc5 c5 0 pwl(0 {vdd} {tsw} {vdd} {tsw+1n} 0)
+vc4 c4 0 pwl(0 0 {tsw} 0 {tsw+1n} {b4*vdd})
+vc3 c3 0 pwl(0 0 {tsw} 0 {tsw+1n} {b3*vdd})
+vc2 c2 0 pwl(0 0 {tsw} 0 {tsw+1n} {b2*vdd})
+vc1 c1 0 pwl(0 0 {tsw} 0 {tsw+1n} {b1*vdd})
+vc0 c0 0 pwl(0 0 {tsw} 0 {tsw+1n} {b0*vdd})
+vch ch 0 dc 0
+vck ck 0 dc 0
+xcb vddp c0 c1 c2 c3 c4 c5 ch ck d0 d1 d2 d3 d4 d5 dh cmp_clk codebuf
+.tran 10n 30u
+.control
+set num_threads=1
+run
+meas tran vfin avg v(vout) from=25u to=30u
+let dev = abs(v(vout) - vfin)
+let bandv = 0.41e-3
+meas tran tlast when dev=bandv fall=last
+let settle_us = (tlast - 10e-6)*1e6
+echo "settle_us = $&settle_us"
+.endc
+.end
