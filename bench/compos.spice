@@ -4,9 +4,13 @@ compos: tr_comp offset, idle current and kickback, slow input ramp against vref
 * Strobe: 1 MHz, high 0.5 us, 1 ns edges; rising edges at 2 us + k us, 120 decisions, then stopped low.
 * Ramp: inp from vref - 6 mV to vref + 6 mV over the 120 strobes, 0.1 mV per decision (the offset resolution).
 * Prints offset_mv (inp - inn at the pins, just before the strobe, midway between the last decision with outp
-* low and the first with outp high), tdec_ns (strobe to
-* outp at that least-overdrive decision), kick_mv (largest excursion of inn_pin from its rest value during
-* the strobes) and idle_ua (comparator supply current, clock stopped low, from the transient).
+* low and the first with outp high), tdec_ns (strobe to outp at that least-overdrive decision), kick_mv
+* (largest excursion of inn_pin from its rest value over the strobes, reset edges included), kick_dec_mv (the
+* same from the strobe edge to that decision, the part that can shift one) and idle_ua (comparator supply
+* current, clock stopped low, from the transient).
+* Time step at most 2 ns: one mismatch sample stopped at 5 ns ("timestep too small"), read 0.35 mV at 10 ns
+* and 1.35 mV at both 2 ns and 1 ns.
+* The kit's stdcell netlist: signoff supplies sg13g2_buf_1 in place of this line; plain ngspice reads it.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vref=0.2 span=6m
@@ -38,9 +42,8 @@ Xwon outn_b vss cparasitic c=5f
 
 .control
 set num_threads=1
-save v(vsup) v(inp_pin) v(inn_pin) v(clk_pin) v(outp) v(outn) i(Vsup) i(Vbuf) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail) v(xcmp.dp) v(xcmp.dn)
-tran 5n 140u
-write compos.raw v(inp_pin) v(inn_pin) v(clk_pin) v(outp) v(outn) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail) v(xcmp.dp) v(xcmp.dn) i(Vsup)
+save v(vsup) v(inp_pin) v(inn_pin) v(clk_pin) v(outp) v(outn) i(Vsup) i(Vbuf)
+tran 2n 140u
 let vh = 0.5*v(vsup)[0]
 * The first strobe where outp goes high, and the strobe edge that made that decision.
 meas tran t_trip when v(outp)=$&vh rise=1 from=2.1u
@@ -60,6 +63,10 @@ meas tran v_rest find v(inn_pin) at=1.9u
 meas tran v_max max v(inn_pin) from=1.95u to=123u
 meas tran v_min min v(inn_pin) from=1.95u to=123u
 let kick_mv = 1000*max(v_max - v_rest, v_rest - v_min)
+* The part that can reach a decision: from the strobe edge to the least-overdrive decision above.
+meas tran v_dmax max v(inn_pin) from=$&t_edge to=$&t_trip
+meas tran v_dmin min v(inn_pin) from=$&t_edge to=$&t_trip
+let kick_dec_mv = 1000*max(v_dmax - v_rest, v_rest - v_dmin)
 * Idle: the comparator alone (supply current less the kit buffers'), clock stopped low since 122 us.
 meas tran i_all avg i(Vsup) from=130u to=140u
 meas tran i_buf avg i(Vbuf) from=130u to=140u
@@ -67,6 +74,7 @@ let idle_ua = -1e6*(i_all + i_buf)
 echo "offset_mv = $&offset_mv"
 echo "tdec_ns = $&tdec_ns"
 echo "kick_mv = $&kick_mv"
+echo "kick_dec_mv = $&kick_dec_mv"
 echo "idle_ua = $&idle_ua"
 .endc
 .end

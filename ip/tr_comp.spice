@@ -4,10 +4,11 @@
 *   inp  = transresistor output vout, inn = reference vref; common mode 0.1 to 0.45 V, hence a PMOS pair.
 *   clk  = strobe from a kit logic buffer (rail to rail). The comparator decides on the RISING edge of clk;
 *          while clk is high the StrongARM holds its decision, while clk is low it is reset (all inner nodes
-*          at vss) and draws no current.
+*          at vss).
 *   outp = high when inp > inn at the rising edge, outn its complement. The SR latch holds outp/outn
 *          through the reset phase, until the next rising edge of clk.
-* Static current: none at either clock level (reset: tail off; decided: the tail is stopped), leakage only.
+* Current: clk low, leakage only (9 nA at tt). clk high after the decision, the tail is stopped; the output
+* inverter on the winning x node (which rests near 0.7 V) passes ~1 uA until the reset (tt, simulated).
 *
 * Why current-starved: the strobe rate is 1 MHz, so the evaluation may take tens of ns. A long tail device
 * limits the tail to ~2.5 uA, which keeps the pair in weak inversion (gm/I ~ 25 /V) while dp/dn integrate:
@@ -46,8 +47,9 @@ Xm5 xp xn vss vss sg13_lv_nmos w=4u l=0.5u ng=2          ; W*L = 2 um^2: 2.8 mV 
 Xm6 xn xp vss vss sg13_lv_nmos w=4u l=0.5u ng=2          ; the same
 
 * Reset: while clk is low (ck_b high) pull the drains and outputs to vss, each through a long NMOS with its gate
-* at vdd (~5 uA, 0.15u/4u measured) and a minimum switch below it. The switch's clock charge goes into the
-* middle node, not into dp/dn/xp/xn; the long device spreads the pair's channel charge over some 10 ns.
+* at vdd (0.15u/8u measured 2.6 uA at 0.6 V, so ~1.3 uA at 16u) and a minimum switch below it. The switch's
+* clock charge goes into the middle node, not into dp/dn/xp/xn; the long device spreads the pair's channel
+* charge over some 10 ns. All four are back at vss within ~60 ns (tt), far inside the low phase.
 Xr1 dp vdd r1 vss sg13_lv_nmos w=0.15u l=16u ng=1        ; limits the discharge of dp
 Xs1 r1 ck_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    ; switch
 Xr2 dn vdd r2 vss sg13_lv_nmos w=0.15u l=16u ng=1        ; dn, the same
@@ -59,10 +61,10 @@ Xs4 r4 ck_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * Output inverters: equal small loads on xp/xn. A weak NMOS puts the threshold high, so an inverter switches
 * only once the latch has pulled its x node well up: the common-mode rise before regeneration sets nothing.
-Xip_n sn_b xn vss vss sg13_lv_nmos w=0.15u l=1u ng=1     ; xn high (inp > inn) sets outp
-Xip_p sn_b xn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; strong pull-up: threshold near 0.7 V
-Xin_n sp_b xp vss vss sg13_lv_nmos w=0.15u l=1u ng=1     ; xp high (inp < inn) sets outn
-Xin_p sp_b xp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; the same
+Xip_n sn_b xn vss vss sg13_lv_nmos w=0.15u l=4u ng=1     ; xn high (inp > inn) sets outp; weak: ~1 uA at 0.7 V
+Xip_p sn_b xn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; threshold near 0.7 V, little crowbar once stopped
+Xin_n sp_b xp vss vss sg13_lv_nmos w=0.15u l=4u ng=1     ; xp high (inp < inn) sets outn
+Xin_p sp_b xp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; the same
 
 * SR latch, two NANDs: outp = nand(sn_b, outn), outn = nand(sp_b, outp); holds while both inputs are high.
 * Drives a kit buf_1 input (~2 fF) and the wire.

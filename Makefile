@@ -1,0 +1,40 @@
+# Build, test and sign-off of the photocurrent front end.
+#   make            build everything from source (the search logic for ngspice's d_cosim) and the Python
+#                   environment of the measurement code (build/venv, from requirements.txt)
+#   make test       measurement-code tests
+#   make signoff    build, then the whole sign-off on every configuration in signoff/, then the pending list
+#   make sim BENCH=dc CORNER=tt_1p20V_27C   one bench at one corner, while designing
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+BENCH ?= dc
+CORNER ?= tt_1p20V_27C
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build test signoff sim clean
+all: build
+
+build: build/tr_cal.vvp $(VENV)/ok
+
+$(VENV)/ok: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+build/tr_cal.vvp: rtl/tr_cal.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+test: $(VENV)/ok
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: build
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+sim: build
+	signoff sim signoff/transresistor.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
