@@ -1,5 +1,5 @@
 loop: return ratio of the transresistor's feedback loop (Tian's two-injection probe at the triode gate)
-* Figures: pm_deg (180 deg plus the phase of T where |T| = 1), ugf_khz, loop_db (|T| at 100 Hz).
+* Figures: pm_deg (angle between T and -1 where |T| = 1), ugf_khz, loop_db (|T| at 100 Hz).
 * The blocks are wired as in tr_top, except that the loop node y and the triode gate g4 are joined through the
 * probe: a 0 V series source (voltage injection) and a 0 A shunt source (current injection). Two .ac runs give the
 * voltage and current return ratios Tv and Ti; T = (Tv*Ti - 1)/(Tv + Ti + 2) (Middlebrook's general formula).
@@ -35,7 +35,10 @@ let tph = 180/pi*cph(tl)
 meas ac ugf when tmag=1 fall=1
 meas ac phu find tph at=ugf
 meas ac t100 find tmag at=100
-let pm_deg = 180 + phu
+* phase of T at the crossing, wrapped to (-180, 180]; the margin is its angular distance from -1 (in the dark at
+* code 0 the unwrapped phase of T rises past 180 deg before the crossing)
+let phw = phu - 360*floor((phu + 180)/360)
+let pm_deg = 180 - abs(phw)
 let ugf_khz = ugf/1e3
 let loop_db = 20*log10(t100)
 echo "pm_deg = $&pm_deg"

@@ -5,13 +5,13 @@
 *   vout = output to the ADC sampling capacitor and to the comparator.
 *   vbp  = PMOS gate line (1 uA per W2/L8 unit, VDD-referenced), vbn = NMOS gate line (0.5 uA/um at L=20),
 *   vbcg = ground-referenced gate of the input common-gate device (sets the photodiode node near 0.3 V),
-*   vbd  = gate of the feedback device: the triode drain voltage (~65 mV) plus one VGS of the feedback device.
+*   vbd  = gate of the feedback device: the triode drain voltage (~70 mV) plus one VGS of the feedback device.
 *   y, g4 = the loop node as driven (y) and the triode pair's gate (g4); the top level ties them, the loop bench
 *          opens them with its probe. Nothing else reaches y or g4.
 *
 * Signal path: the input current I_in = Iph + I_fix + I_dac flows up through the NMOS common gate Mcg (its source
 * holds the photodiode node at a ground-referenced level, so the 10 pF of the photodiode does not see VDD) out of the
-* PMOS diode Mp1; Mp2 copies it 1:1 into node d4. Node d4 is held at Vd (~65 mV) by the loop
+* PMOS diode Mp1; Mp2 copies it 1:1 into node d4. Node d4 is held at Vd (~70 mV) by the loop
 * Mcs -> y -> triode pair M4a/M4b -> d4: if the triode pair takes less than Imirror + Ib, d4 rises, Mcs (common gate,
 * gate at vbd) turns down, Mpb pulls y up and the triode gate takes more. Three devices between the rails on that
 * branch: Mpb, Mcs, M4. The triode's gate y is then Vt + I/(beta*Vd), quasi-linear in I; the follower Mf (same
@@ -25,7 +25,7 @@ Xmcg m vbcg iin vss sg13_lv_nmos w=20u l=1u ng=2     ; ground-referenced common 
 Xmfix iin vbn vss vss sg13_lv_nmos w=12u l=40u ng=1  ; I_fix = 3 uA: keeps the loop alive in the dark at code 0; long L: low gm/I for low noise
 
 * Output branch and feedback loop.
-Xm4a d4 g4 vss vss sg13_lv_nmos w=5u l=4u ng=1        ; triode pair, half A: at Vd ~65 mV, W/L sets Rt ~15 kOhm (both halves)
+Xm4a d4 g4 vss vss sg13_lv_nmos w=5u l=4u ng=1        ; triode pair, half A: at Vd ~70 mV, W/L sets Rt ~15 kOhm (both halves)
 *                                                     dark 8 uA puts it ~0.12 V above VT, clear of the weak-inversion bend
 Xm4b d4 g4 vss vss sg13_lv_nmos w=5u l=4u ng=1        ; triode pair, half B: drawn interleaved with A
 Xmcs y vbd d4 vss sg13_lv_nmos w=80u l=6u ng=8       ; feedback device: common gate at 1 uA, weak inversion; its VGS noise is Vd
