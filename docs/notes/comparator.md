@@ -41,3 +41,10 @@ At the extremes of the reference range, ss with vref 0.4 V decided in 102 ns and
 - During the high phase, after the decision, the output inverter on the winning node passes ~1 uA (x rests
   near 0.7 V once the tail stops). Idle with the clock stopped low is leakage only.
 - Mismatch run at tt only; no layout.
+- Numerical and supply sensitivity (sign-off run and `signoff sim ... compos --samples N`, 2026-12-25): at 2 ns a
+  step, ss sample 4 stops with 'timestep too small' (node vdd) at the reset edge of 48.5 us; at 1 ns that sample
+  runs (ss sigma 0.88 mV over 10), but tt sample 3 (at 2.06 us) and ff sample 10 (at 67 us) stop instead. With a
+  0.6 pF cap_cmim added on the bench's vdd node (a trial, not kept), ss samples 1-4 all ran but sample 3's offset
+  moved from -1.05 to +3.45 mV and the sigma of the four rose to 1.94 mV: the measured trip point depends on what
+  the comparator's own supply does at the decision, or on the history of earlier decisions. Neither is explained
+  yet; `comp_offset` stays on the pending list.

@@ -49,4 +49,5 @@ The search gives each bit 4 settling cycles (4 us), so the slot of 5 cycles stan
   `signoff sim signoff/transresistor.toml frontend --corner tt_1p20V_27C --samples 0` on this machine (8 cores seen
   by the process, the run on one thread).
 - The whole `signoff run signoff/transresistor.toml` (33 frontend runs among 200 figures): 439 s.
-- The whole CI (`.ci/run` in a clean clone, empty HOME): see the last section.
+- The whole CI (`.ci/run` in a clean clone of the project with an empty HOME: build, 110 measurement tests, the
+  whole sign-off, the pending list): 424 s wall, against the aim of 30 minutes.
