@@ -6,7 +6,6 @@
 #   make sim BENCH=dc CORNER=tt_1p20V_27C   one bench at one corner, while designing
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCH ?= dc
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(wildcard signoff/*.toml)

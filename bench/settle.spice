@@ -1,11 +1,11 @@
 settle: dark settling of the output after the trim code steps from 32 to {code} (the search's slot length)
 * In the dark, the code steps at 10 us from 32 to {code} through the kit buffers; the figure is the time from the
-* step until vout stays within 1/4 LSB of its final value (LSB from the dc bench's typical figure, 1.66 mV, so
-* the band is 0.41 mV). Figure: settle_us. The search gives each bit SLOT - 1 = 4 cycles (4 us) to settle.
+* step until vout stays within 1/4 LSB of its final value (LSB: the smallest of the dc bench's corner figures,
+* 1.41 mV at ss, so the band is 0.35 mV at every corner). Figure: settle_us. The search gives each bit
+* SLOT - 1 = 4 cycles (4 us) to settle.
 .param code = 0
 .param half = 0
 .param tsw = 10u
-.param band = 0.41m
 .param b0 = {code - 2*floor(code/2)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b2 = {floor(code/4) - 2*floor(code/8)}
@@ -37,7 +37,7 @@ set num_threads=1
 run
 meas tran vfin avg v(vout) from=25u to=30u
 let dev = abs(v(vout) - vfin)
-let bandv = 0.41e-3
+let bandv = 0.35e-3
 meas tran tlast when dev=bandv fall=last
 let settle_us = (tlast - 10e-6)*1e6
 echo "settle_us = $&settle_us"

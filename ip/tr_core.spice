@@ -3,7 +3,7 @@
 * Ports: vdd vss iin vout vbp vbn vbcg vbd y g4
 *   iin  = photodiode node (cathode); the photodiode, I_fix and the trim DAC sink current from it.
 *   vout = output to the ADC sampling capacitor and to the comparator.
-*   vbp  = PMOS gate line (1 uA per W2/L8 unit, VDD-referenced), vbn = NMOS gate line (0.5 uA/um at L=20),
+*   vbp  = PMOS gate line (~0.9 uA per W/L of 1/4, VDD-referenced), vbn = NMOS gate line (~0.9 uA per W/L of 1/10),
 *   vbcg = ground-referenced gate of the input common-gate device (sets the photodiode node near 0.3 V),
 *   vbd  = gate of the feedback device: the triode drain voltage (~70 mV) plus one VGS of the feedback device.
 *   y, g4 = the loop node as driven (y) and the triode pair's gate (g4); the top level ties them, the loop bench
@@ -30,7 +30,7 @@ Xm4a d4 g4 vss vss sg13_lv_nmos w=5u l=4u ng=1        ; triode pair, half A: at 
 Xm4b d4 g4 vss vss sg13_lv_nmos w=5u l=4u ng=1        ; triode pair, half B: drawn interleaved with A
 Xmcs y vbd d4 vss sg13_lv_nmos w=80u l=6u ng=8       ; feedback device: common gate at 1 uA, weak inversion; its VGS noise is Vd
 *                                                     noise (I/Vd ~ 260 uS to the input), hence 480 um^2
-Xmpb y vbp vdd vdd sg13_lv_pmos w=8u l=32u ng=1      ; feedback branch current Ib = 1 uA; its noise reaches the input 1:1: 64 um^2
+Xmpb y vbp vdd vdd sg13_lv_pmos w=8u l=32u ng=1      ; feedback branch current Ib = 1 uA; its noise reaches the input 1:1: 256 um^2
 Xmp3 y m vdd vdd sg13_lv_pmos w=1.2u l=9u ng=1       ; I_in/120 added to Ib: Mcs's VGS then rises as y rises and cancels the
 *                                                     drain-induced fall of its VGS (this kit's NMOS has an early voltage of
 *                                                     ~1.6 V at L=2 in weak inversion), which moved Vd 7 mV over the range

@@ -4,7 +4,7 @@ Photocurrent front end of an optical heart-rate (PPG) channel, IHP SG13G2, one 1
 A low-voltage feedback transresistor turns 0 to 20 uA from a 10 pF photodiode into a voltage for an ADC sampling
 capacitor: a PMOS mirror takes the input current, a triode NMOS output pair held at a small constant drain-source
 voltage (about 70 mV) by a feedback device gives a quasi-linear V–I relation, and a follower of the pair's type and
-length takes the pair's gate voltage to the output without its threshold. The photodiode node is held by a
+length takes the pair's gate voltage to the output without its threshold (to first order). The photodiode node is held by a
 ground-referenced NMOS common gate for supply rejection beside a busy digital core. At power-up a 6-bit SAR search
 (beta-multiplier bias, trim DAC sinking at the input node, StrongARM comparator, SystemVerilog logic) nulls the dark
 level against a reference and centres it with a half-LSB cell.
@@ -80,7 +80,7 @@ The project's own rows (answers to the design review, `docs/review.md`):
 | startup_end (R6) | ≤ 103 nA | 96.9 nA | ff | schematic | met |
 | bandwidth_dark (R7, R9), codes 0 and 63 | ≥ 200 kHz | 856 kHz | ss, code 0 | schematic | met |
 | phase_margin_dark (R7, R9), codes 0 and 63 | ≥ 50° | 55.5° | ff, code 0 | schematic | met (see `docs/notes/loop-phase-wrap.md`) |
-| slot_settle (R7), codes 0 and 16 | ≤ 4 us | 3.34 us | ff, code 0 | schematic | met |
+| slot_settle (R7), codes 0 and 16 | ≤ 4 us | 3.56 us | ff, code 0 | schematic | met |
 | linearity_codes, codes 3 and 60 | ≤ 1.5 % FS | 1.516 % FS | ss, code 3 | schematic | **missed** (pending) |
 | psrr_codes, codes 3 and 60 | ≥ 24 dB | 33.5 dB | ff, code 60 | schematic | met |
 | noise_codes, codes 3 and 60 | ≤ 20 pA/rtHz | 23.4 pA/rtHz | ff, code 60 | schematic | **missed** (pending) |

@@ -15,7 +15,7 @@ a line says otherwise. "Met" means met at all three corners in that run.
 | R4: the offset budget exceeds ±10 mV; the half-LSB cell had no port | Half-LSB cell on `dh` (`tr_trimdac`), `half` from `tr_cal`; `vref` through 1 kΩ with 2 pF. Row `offset_cal` (bench `frontend`, 10 samples a corner); own rows `comp_offset` (sigma ≤ 1.7 mV, bench `compos`) and `lsb` (≤ 2.5 mV, bench `dc`) | offset_cal met: −2.75 to +0.20 mV over 30 samples; lsb met: 2.22 mV worst (ff); comp_offset **open**: one ss sample stops with 'timestep too small', so the row has no value (typical sigma 0.97 mV), and a trial showed the measured trip point moving with the comparator's supply (`docs/notes/comparator.md`) — on the pending list; kickback is not measured alone (pending) |
 | R5: `cal_cycles` read the logic's fixed schedule | `meas/post_frontend.py` counts from VDD at 90% to the later of `done` and `vout` settled within ±1 mV of its final dark mean; prints `strobe_margin_cycles`. Row `cal_cycles`, own row `strobe_margin` (≥ 1) | met: cal_cycles 53 (limit 64); strobe_margin 23 cycles |
 | R6: `bias_startup` passed when the bias never started | Bench `biasstart` (from `uic`, 1 and 100 us ramps with ripple) prints the end current and the start-up branch's end current. Row `bias_startup`; own rows `ibias_end` (≥ 5.1 uA) and `startup_end` (≤ 103 nA). The planted fault (start-up branch cut, must fail `bias_startup`) | rows met: bias_startup 5.0 us worst (ss, 100 us ramp); ibias_end 8.20 uA worst (ss); startup_end 96.9 nA worst (ff). The planted fault is **not built** (pending, `faults`) |
-| R7: the search visits states no bench checks; its slots were too short | I_fix = 3 uA keeps the dark states fast; slots from the measured dark settling (bench `settle`, codes 0 and 16); own rows `bandwidth_dark`, `phase_margin_dark` (dark, codes 0 and 63) and `slot_settle` (≤ 4 us); row `cal_cycles` | met: bandwidth_dark 856 kHz worst (ss, code 0); phase_margin_dark 55.5 deg worst (ff, code 0, read as the angle from −1: `docs/notes/loop-phase-wrap.md`, item `loop_dark_code0` pending); slot_settle 3.34 us worst (ff, code 0) |
+| R7: the search visits states no bench checks; its slots were too short | I_fix = 3 uA keeps the dark states fast; slots from the measured dark settling (bench `settle`, codes 0 and 16); own rows `bandwidth_dark`, `phase_margin_dark` (dark, codes 0 and 63) and `slot_settle` (≤ 4 us); row `cal_cycles` | met: bandwidth_dark 856 kHz worst (ss, code 0); phase_margin_dark 55.5 deg worst (ff, code 0, read as the angle from −1: `docs/notes/loop-phase-wrap.md`, item `loop_dark_code0` pending); slot_settle 3.56 us worst (ff, code 0; band 0.35 mV, 1/4 of the smallest corner LSB) |
 | R8: CI time could pass the 30-minute aim | The frontend bench simulates 90 us and saves only the nodes it needs; the wall time of one `frontend` run and of the whole CI are recorded in `docs/notes/first-measurements.md` | measured: one `frontend` run 53 s wall; whole CI in a clean clone 424 s (aim 30 min) |
 | R9: short benches held code 32 only | `{code}` is a deck parameter of `dc`, `ac`, `loop`, `noise`, `psrr`, `settle`, set through kit buffers (`bench/codebuf.spice`); the own rows of R3 and R7 and the code rows below | done; figures as in R3, R7 and case 2 |
 

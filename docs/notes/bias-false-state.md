@@ -9,5 +9,5 @@ start-up branch then held the circuit at a current that only leakage and the sta
 
 **Fix.** `Xn2`'s drain on `gp`. The bench's own figures of the design review's R6 now tell a dead or half-started
 bias: `biasstart.ibias_end_ua` (10.28 uA at tt, limit >= 5.1) and `biasstart.startup_end_na` (71.7 nA at tt, limit
-<= 103). The start-up branch's end current is near the limit; a weaker pull-up stack is the next step if a
+<= 103), from `signoff run signoff/transresistor.toml` on 2026-12-25, schematic (ff: 96.9 nA). The start-up branch's end current is near the limit; a weaker pull-up stack is the next step if a
 corner misses.

@@ -33,13 +33,13 @@ temp=27,85`): V_D(32) 166.1 → 192.7 mV, +13.4 LSB.
 ## Dark settling after the code steps from 32 (slot length, R7)
 
 Same run, bench `settle` (dark, code steps from 32 at 10 us through the kit buffers; time until vout stays within
-1/4 LSB of its final value):
+0.35 mV, 1/4 of the smallest corner LSB, of its final value):
 
 | corner | code 0 | code 16 |
 |---|---|---|
-| ss_1p08V_0C | 2.94 us | 2.92 us |
-| tt_1p20V_27C | 3.05 us | 2.96 us |
-| ff_1p32V_85C | 3.34 us | 3.26 us |
+| ss_1p08V_0C | 3.16 us | 3.11 us |
+| tt_1p20V_27C | 3.26 us | 3.15 us |
+| ff_1p32V_85C | 3.56 us | 3.45 us |
 
 The search gives each bit 4 settling cycles (4 us), so the slot of 5 cycles stands at every corner.
 

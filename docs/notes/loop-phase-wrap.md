@@ -15,7 +15,7 @@ the phase falls as usual (-96 to -110 deg at the crossing).
 angle between T and -1 there: 59 deg at tt, code 0, dark (the other states are unchanged: 71–86 deg). Read on the
 Nyquist plot, T passes the negative real axis to the left of -1 going counter-clockwise, which is what a stable
 closed loop needs if the circuit as opened at the probe has one right-half-plane pole; the settle bench's dark
-step at code 0 settles to 1/4 LSB in 3.0–3.3 us at every corner.
+step at code 0 settles to 1/4 LSB in 3.2–3.6 us at every corner.
 
 **Still open.** Whether the opened circuit really has a right-half-plane pole in that state, or the probe reads it
 so, is not explained; if it is real, the loop is conditionally stable there (a loss of about 30 dB of loop gain near

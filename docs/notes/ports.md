@@ -1,6 +1,6 @@
 # Port changes against the plan's block ports
 
-- `tr_core` has two more ports, `y` (the output branch node, the feedback device's gate) and `g4` (the triode
+- `tr_core` has two more ports, `y` (the loop node: the feedback device's drain, which drives the triode gate and the follower) and `g4` (the triode
   pair's gate). `tr_top` ties them together; the `loop` bench opens the loop there with a Tian probe
   (a voltage and a current injection at the same cut) so the phase margin is read on the closed circuit's own
   operating point.

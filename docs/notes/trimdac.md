@@ -5,7 +5,8 @@ Bit k repeats the unit 2^k times; the half cell has two source devices in series
 of 3 units (W/L of 4 units) under a 4-unit cascode, fed 500 nA at `ibdac`. Cascode bias: 1 uA into a
 self-biased stack (diode-connected cascode replica over a triode device).
 
-## Measured (schematic, ngspice, ibdac from an ideal 500 nA source, iout held by a voltage source)
+## Measured (schematic, ngspice; a block deck outside the project, not kept: ibdac from an ideal 500 nA source,
+## iout held by a voltage source)
 
 | figure | tt 1.20 V 27 C | ss 1.08 V 0 C | ff 1.32 V 85 C |
 |---|---|---|---|
