@@ -17,7 +17,7 @@
 *   cascode stack (Xt diode on top of Xb in triode, both gates on vcas): the node under Xt sits near the
 *   cells' source-device VDS (0.13 V at tt), and vcas tracks the cascodes' VGS and body effect.
 * Headroom at iout = 0.22 V: switch < 1 mV, cascode ~0.09 V, source device ~0.13 V, both in weak inversion
-*   (the model's vdss reads ~0.11 V for both: neither keeps 50 mV beyond it at 0.22 V; see docs/notes/trimdac.md).
+*   (the model's vdss reads ~0.11 V for both: neither keeps 50 mV beyond it at 0.22 V; see doc/notes/trimdac.md).
 * Bias legs from vdd: 0.5 uA (reference, from the bias block) + 1 uA (Xn1/Xp1) + 1 uA (Xp2 stack) nominal;
 * 4.1 uA simulated at tt (Xn1 sits at VDS ~0.6 V and runs ~50% above 1 uA).
 * Switching: a switch in series at the top of each unit, driven straight from the bit; no inverter is

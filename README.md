@@ -36,7 +36,7 @@ level against a reference and centres it with a half-LSB cell.
 | benches (plain ngspice decks) | `bench/` |
 | measurement code of the benches, and its tests | `meas/`, `tests/` |
 | sign-off configuration, locked limits, pending list | `signoff/` |
-| review table, design notes | `docs/review.md`, `docs/notes/` |
+| review table, design notes | `doc/review.md`, `doc/notes/` |
 
 ## Results
 
@@ -65,7 +65,7 @@ Verdict of that run: SIGNOFF OPEN (every failure is on `signoff/pending`); not s
 | linearity_stretch (gates nothing) | ≤ 0.5 % FS | 0.47 % FS | ss | schematic | met |
 | psrr_stretch (gates nothing) | ≥ 34 dB | 38.9 dB | ff | schematic | met |
 
-The project's own rows (answers to the design review, `docs/review.md`):
+The project's own rows (answers to the design review, `doc/review.md`):
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The project's own rows (answers to the design review, `docs/review.md`):
 | ibias_end (R6) | ≥ 5.1 uA | 8.20 uA | ss | schematic | met |
 | startup_end (R6) | ≤ 103 nA | 96.9 nA | ff | schematic | met |
 | bandwidth_dark (R7, R9), codes 0 and 63 | ≥ 200 kHz | 856 kHz | ss, code 0 | schematic | met |
-| phase_margin_dark (R7, R9), codes 0 and 63 | ≥ 50° | 55.5° | ff, code 0 | schematic | met (see `docs/notes/loop-phase-wrap.md`) |
+| phase_margin_dark (R7, R9), codes 0 and 63 | ≥ 50° | 55.5° | ff, code 0 | schematic | met (see `doc/notes/loop-phase-wrap.md`) |
 | slot_settle (R7), codes 0 and 16 | ≤ 4 us | 3.56 us | ff, code 0 | schematic | met |
 | linearity_codes, codes 3 and 60 | ≤ 1.5 % FS | 1.516 % FS | ss, code 3 | schematic | **missed** (pending) |
 | psrr_codes, codes 3 and 60 | ≥ 24 dB | 33.5 dB | ff, code 60 | schematic | met |

@@ -30,4 +30,4 @@ All three were undone; the design stands as before them. The row stays on the pe
 **For the corner work.** Vd is the lever that moves the drain-path noise, Rt, the span and the linearity together; a
 larger Vd with a smaller triode W/L (Rt kept) lowers the I/Vd gain of the largest group. The DAC's reference noise
 can only fall with its area or with a larger reference current. Gate area on the bias's PMOS line gp or on the
-beta multiplier's NMOS pair slows the start-up at ss (see `docs/notes/bias-startup-margin.md`).
+beta multiplier's NMOS pair slows the start-up at ss (see `doc/notes/bias-startup-margin.md`).

@@ -6,7 +6,7 @@ whole design. Both rows stand on the pending list; neither is mended yet.
 **`dac_droop` at ff_1p32V_85C: 0.457 LSB (limit 0.25; tt 0.070, ss 0.072).** The trim DAC's current at code 63
 changes by that much while the photodiode node falls from dark to 20 uA. Heat alone raises it:
 `signoff sim signoff/transresistor.toml dc --corner tt_1p20V_27C --at temp=27,85` reads 0.273 LSB at 85 C. Cause,
-from the DAC's first cut (`docs/notes/trimdac.md`, "Not met yet"): at 85 C the weak-inversion source device and
+from the DAC's first cut (`doc/notes/trimdac.md`, "Not met yet"): at 85 C the weak-inversion source device and
 cascode need more drain voltage than the node leaves them at 20 uA, so the cells' output conductance rises. The
 operating point at ff and 20 uA has not been read yet. Fix: not made; the cell's cascode bias and the source
 device's VDS are the first things to move.

@@ -1,6 +1,6 @@
 # Bias start-up: little margin at ss against more gate area on the bias lines
 
-**Seen.** In the noise attempts (`docs/notes/noise-codes.md`), `biasstart` at ss_1p08V_0C took 39 us (1 us ramp)
+**Seen.** In the noise attempts (`doc/notes/noise-codes.md`), `biasstart` at ss_1p08V_0C took 39 us (1 us ramp)
 and 45 us (100 us ramp) to come within 5% of its end current, against the limit of 10 us, when either
 - the PMOS leg Xl3 on the line gp went from W8/L32 to W16/L64 (with Xl5 and Xbd larger too), or
 - the beta multiplier's NMOS pair Xn1/Xn2 went from L 2 to L 3 at the same W/L (Xl3 as designed).
