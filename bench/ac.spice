@@ -1,5 +1,4 @@
 ac: small-signal transimpedance from the photocurrent to vout; -3 dB bandwidth with the 10 pF photodiode
-* Figures: bw_khz (-3 dB below the 1 kHz gain), rt_kohm (transimpedance at 1 kHz).
 .param iin_ua = 1
 .param code = 32
 .param half = 0
@@ -19,7 +18,11 @@ let bwlev = rt1k/sqrt(2)
 meas ac fbw when rt=bwlev fall=1
 let bw_khz = fbw/1e3
 let rt_kohm = rt1k/1e3
+* input resistance: photodiode node voltage per unit of photocurrent, 1 kHz
+let rin = mag(v(iin))*1e6
+meas ac rin_ohm find rin at=1e3
 echo "bw_khz = $&bw_khz"
 echo "rt_kohm = $&rt_kohm"
+echo "rin_ohm = $&rin_ohm"
 .endc
 .end

@@ -12,7 +12,7 @@ biasstart: start-up of the beta-multiplier bias from all-zero, VDD ramp of {ramp
 vib vddp vddb dc 0
 visu vsu 0 dc 0
 xbias vddb 0 vsu vbp vbn vbcg vbd ibdac tr_bias
-xcore vddp 0 iin vout vbp vbn vbcg vbd y y tr_core
+xcore vddp 0 iin vout vbp vbd y y amp amp tr_core
 xdac vddp 0 iin d0 d1 d2 d3 d4 d5 dh ibdac tr_trimdac
 xcmp vddp 0 vout vrefp cmp_clk cmpp cmpn tr_comp
 xbufp cmp cmpp vddp 0 sg13g2_buf_1

@@ -7,6 +7,7 @@ frontend: the whole front end with the search logic: power-up, dark-level search
 * trim_margin_lsb (and code, half).
 .param code = 32
 .param half = 0
+.param rip_delay = 0
 .include $ROOT/ip/tr_top.spice
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/logic_io.spice
@@ -19,7 +20,7 @@ xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
 xlog vddp 0 clk rst_n cmp d0 d1 d2 d3 d4 d5 dh cmp_clk done tr_logic_io
 * Supply: 1 us ramp and the square ripple in series.
 vsup vramp 0 pwl(0 0 1u {vdd})
-vrip vsrc vramp pulse(-10m 10m 0 5n 5n 4.995u 10u)
+vrip vsrc vramp pulse(-10m 10m {rip_delay} 5n 5n 4.995u 10u)
 * System clock (1 MHz, 1 ns edges, rising at whole microseconds) and reset.
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 vrst rst_n 0 pwl(0 0 2.5u 0 2.501u {vdd})

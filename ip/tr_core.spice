@@ -1,47 +1,37 @@
-* tr_core: low-voltage feedback transresistor (IHP SG13G2, sg13_lv devices, hand-written).
-*
-* Ports: vdd vss iin vout vbp vbn vbcg vbd y g4
-*   iin  = photodiode node (cathode); the photodiode, I_fix and the trim DAC sink current from it.
-*   vout = output to the ADC sampling capacitor and to the comparator.
-*   vbp  = PMOS gate line (~0.9 uA per W/L of 1/4, VDD-referenced), vbn = NMOS gate line (~0.9 uA per W/L of 1/10),
-*   vbcg = ground-referenced gate of the input common-gate device (sets the photodiode node near 0.3 V),
-*   vbd  = gate of the feedback device: the triode drain voltage (~70 mV) plus one VGS of the feedback device.
-*   y, g4 = the loop node as driven (y) and the triode pair's gate (g4); the top level ties them, the loop bench
-*          opens them with its probe. Nothing else reaches y or g4.
-*
-* Signal path: the input current I_in = Iph + I_fix + I_dac flows up through the NMOS common gate Mcg (its source
-* holds the photodiode node at a ground-referenced level, so the 10 pF of the photodiode does not see VDD) out of the
-* PMOS diode Mp1; Mp2 copies it 1:1 into node d4. Node d4 is held at Vd (~70 mV) by the loop
-* Mcs -> y -> triode pair M4a/M4b -> d4: if the triode pair takes less than Imirror + Ib, d4 rises, Mcs (common gate,
-* gate at vbd) turns down, Mpb pulls y up and the triode gate takes more. Three devices between the rails on that
-* branch: Mpb, Mcs, M4. The triode's gate y is then Vt + I/(beta*Vd), quasi-linear in I; the follower Mf (same
-* type and length as the pair) takes one VGS off it so vout carries no threshold voltage to first order.
-.subckt tr_core vdd vss iin vout vbp vbn vbcg vbd y g4
+.subckt tr_core vdd vss iin vout vbp vbd y g4 amp cgate
 
-* Input branch: PMOS diode, NMOS common gate, I_fix.
-Xmp1 m m vdd vdd sg13_lv_pmos w=96u l=6u ng=8        ; mirror diode: W/L 16 for VSG ~0.55 V at 28 uA (headroom); 576 um^2 for flicker
-Xmp2 d4 m vdd vdd sg13_lv_pmos w=96u l=6u ng=8       ; mirror output, 1:1 with Mp1
-Xmcg m vbcg iin vss sg13_lv_nmos w=20u l=1u ng=2     ; ground-referenced common gate: source = photodiode node; moderate inversion for a small VDsat
-Xmfix iin vbn vss vss sg13_lv_nmos w=12u l=40u ng=1  ; I_fix = 3 uA: keeps the loop alive in the dark at code 0; long L: low gm/I for low noise
+* INPUT BRANCH
+Xmp1 m m vdd vdd sg13_lv_pmos w=160u l=10u ng=8        ; mirror diode: W/L 16 keeps VSG ~0.55 V at 31 uA (ss); 1600 um^2 for flicker
+Xmp2 d4 m vdd vdd sg13_lv_pmos w=160u l=10u ng=8       ; mirror output 1:1; L 10 holds the ratio over 3 to 31 uA
+Xmcg m cgate iin vss sg13_lv_nmos w=40u l=1u ng=4      ; input device, gate driven by the node regulator; wide for a small VDsat
+Xmfix iin fix vss vss sg13_lv_nmos w=48u l=8u ng=4     ; I_fix 3 uA: W/L 6, VDsat ~0.13 V at ff 85 C, below the node's 0.19 V
+Xmfd fix fix vss vss sg13_lv_nmos w=48u l=8u ng=4      ; I_fix diode, 1:1
+Xmpf fix vbp vdd vdd sg13_lv_pmos w=26u l=32u ng=2     ; I_fix leg: 3 uA from vbp; 832 um^2, its noise reaches the input 1:1
 
-* Output branch and feedback loop.
-Xm4a d4 g4 vss vss sg13_lv_nmos w=5u l=4u ng=1        ; triode pair, half A: at Vd ~70 mV, W/L sets Rt ~15 kOhm (both halves)
-*                                                     dark 8 uA puts it ~0.12 V above VT, clear of the weak-inversion bend
-Xm4b d4 g4 vss vss sg13_lv_nmos w=5u l=4u ng=1        ; triode pair, half B: drawn interleaved with A
-Xmcs y vbd d4 vss sg13_lv_nmos w=80u l=6u ng=8       ; feedback device: common gate at 1 uA, weak inversion; its VGS noise is Vd
-*                                                     noise (I/Vd ~ 260 uS to the input), hence 480 um^2
-Xmpb y vbp vdd vdd sg13_lv_pmos w=8u l=32u ng=1      ; feedback branch current Ib = 1 uA; its noise reaches the input 1:1: 256 um^2
-Xmp3 y m vdd vdd sg13_lv_pmos w=1.2u l=9u ng=1       ; I_in/120 added to Ib: Mcs's VGS then rises as y rises and cancels the
-*                                                     drain-induced fall of its VGS (this kit's NMOS has an early voltage of
-*                                                     ~1.6 V at L=2 in weak inversion), which moved Vd 7 mV over the range
+* NODE REGULATOR
+* The node's conductance to ground is only I_fix's and the DAC's output conductance, so the regulator's own noise
+* voltage reaches the input as a current of well under 1 pA/rtHz; keep any resistive load off iin.
+Xma amp iin vss vss sg13_lv_nmos w=2u l=4u ng=1        ; sense device: its VGS at 0.45 uA sets the node, 0.19 to 0.30 V
+Xmpa amp vbp vdd vdd sg13_lv_pmos w=4u l=32u ng=1      ; load 0.45 uA; gain gm/gds ~35
+Xcc amp vss cap_cmim w=44u l=44u                       ; 3 pF: dominant pole of this loop, ~450 kHz crossing at every current
 
-* Output follower: cancels the threshold of the triode pair in vout.
-Xmf vdd y vout vss sg13_lv_nmos w=16u l=4u ng=2      ; follower, same L as the pair so its VT tracks; 2 uA in weak inversion
-Xmfs vout vbn vss vss sg13_lv_nmos w=8u l=40u ng=1   ; follower sink 2 uA (same density as I_fix)
+* OUTPUT BRANCH
+Xm4a d4 g4 vss vss sg13_lv_nmos w=10u l=8u ng=1         ; triode pair, half A: W/L 2.5 (both halves) at Vd ~70 mV sets Rt ~12 kOhm
+Xm4b d4 g4 vss vss sg13_lv_nmos w=10u l=8u ng=1         ; triode pair, half B: drawn interleaved with A; L 8 for flicker
+Xmcs y vbd d4 vss sg13_lv_nmos w=80u l=6u ng=8         ; feedback device at ~1 uA: vbd's diode is 9x denser, so d4 sits ~70 mV below
+Xmpb y vbp vdd vdd sg13_lv_pmos w=12u l=48u ng=1       ; feedback branch Ib 1 uA; 576 um^2, its noise reaches the input 1:1
+Xmp3 y m vdd vdd sg13_lv_pmos w=2.4u l=18u ng=1        ; I_in/120 into y: cancels the drain-induced drift of Mcs's VGS
 
-* Estimated wire loads (kit cparasitic) on the long nets.
-Xw1 iin vss cparasitic c=5f        ; photodiode node: to the pad side and the DAC
-Xw2 vout vss cparasitic c=10f      ; output: to the ADC and the comparator
-Xw3 m vss cparasitic c=2f          ; mirror gate line
-Xw4 y vss cparasitic c=2f          ; loop node
+* FOLLOWER
+Xmf vdd g4 vout vss sg13_lv_nmos w=32u l=8u ng=4       ; same type and L as the pair, so its VT cancels; weak inversion at 2 uA
+Xmfs vout snk vss vss sg13_lv_nmos w=8u l=40u ng=1     ; sink 2 uA; low gm/I for noise, in triode at the lowest dark codes
+Xmsd snk snk vss vss sg13_lv_nmos w=8u l=40u ng=1      ; sink diode: a line of its own, so the sink's Cgd kicks no shared line
+Xmps snk vbp vdd vdd sg13_lv_pmos w=18u l=32u ng=2     ; sink leg 2 uA from vbp
+
+* WIRE LOADS
+Xw1 iin vss cparasitic c=5f        ; photodiode node to the pad side and the DAC
+Xw2 vout vss cparasitic c=10f      ; output to the ADC and the comparator
+Xw3 m vss cparasitic c=2f
+Xw4 y vss cparasitic c=2f
+Xw5 amp vss cparasitic c=2f
 .ends tr_core
