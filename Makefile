@@ -11,10 +11,10 @@ CORNER ?= tt_1p20V_27C
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test signoff sim clean
+.PHONY: all build test signoff sim clean gds rules layout-png
 all: build
 
-build: build/tr_cal.vvp $(VENV)/ok
+build: build/tr_cal.vvp $(VENV)/ok rules
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)
@@ -37,3 +37,23 @@ sim: build
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# Every drawn block is built from its klayout.db script and checked by the project's own rule script.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+LAYOUTS := build/gds/tr_trimdac.gds build/gds/tr_core.gds
+
+gds: $(LAYOUTS)
+
+build/gds/tr_trimdac.gds: layout/tr_trimdac.py layout/sg13.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
+
+build/gds/tr_core.gds: layout/tr_core.py layout/sg13.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
+
+rules: $(LAYOUTS)
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+
+layout-png: build/gds/tr_trimdac.gds
+	$(PYTHON_EXE) layout/png.py $< doc/tr_trimdac_layout.png

@@ -1,61 +1,66 @@
-* tr_bias: beta-multiplier bias with a start-up branch, and every bias line of the front end
-* (IHP SG13G2, sg13_lv devices and rsil, hand-written).
-*
-* Ports: vdd vss vsu vbp vbn vbcg vbd ibdac
-*   vsu   = return of the start-up branch (tied to vss at the top level; a bench may measure its current there).
-*   vbp   = PMOS gate line, ~0.9 uA per W/L of 1/4 (W8/L32 diode; feedback branch of the core).
-*   vbn   = NMOS gate line, ~0.9 uA per W/L of 1/10 (W4/L40 diode; I_fix, follower sink, vbp leg).
-*   vbcg  = gate of the core's input common gate: one replica VGS of it over one diode VGS, ground-referenced,
-*           so the photodiode node sits near 0.3 V whatever VDD does.
-*   vbd   = gate of the core's feedback device: an NMOS diode at ~9x its current density, so the triode drain sits
-*           one density step (n*UT*ln 9, ~70 mV) below (tt operating point: vbd 0.202 V, drain 0.072 V).
-*   ibdac = ~0.5 uA sourced into the trim DAC's reference diode (4 x ILSB).
-*
-* Core: weak-inversion beta multiplier, I = n*UT*ln(K)/R with K = 8 and R = 8 x 3.6 kOhm rsil (29 kOhm at the
-* nominal 7 ohm/sq): ~2.5 uA a branch (2.63 uA in the tt operating point).
 .subckt tr_bias vdd vss vsu vbp vbn vbcg vbd ibdac
 
-* Beta multiplier.
-Xn1 gn gn vss vss sg13_lv_nmos w=10u l=2u ng=2          ; unit NMOS diode, weak inversion at 2.5 uA
-Xn2 gp gn rb vss sg13_lv_nmos w=80u l=2u ng=16           ; K = 8 units (one device, 16 fingers, matched to Xn1's finger)
-Xp1 gn gp vdd vdd sg13_lv_pmos w=6u l=16u ng=1          ; PMOS mirror, moderate inversion; long L for matching and output resistance
-Xp2 gp gp vdd vdd sg13_lv_pmos w=6u l=16u ng=1          ; PMOS diode of the mirror
-* R = 8 series segments of rsil, 0.5 um x 260 um (520 squares, ~3.6 kOhm each at 7 ohm/sq), typed out as one serpentine.
-Xr1 rb r1 vss rsil w=0.5u l=260u
-Xr2 r1 r2 vss rsil w=0.5u l=260u
-Xr3 r2 r3 vss rsil w=0.5u l=260u
-Xr4 r3 r4 vss rsil w=0.5u l=260u
-Xr5 r4 r5 vss rsil w=0.5u l=260u
-Xr6 r5 r6 vss rsil w=0.5u l=260u
-Xr7 r6 r7 vss rsil w=0.5u l=260u
-Xr8 r7 vss vss rsil w=0.5u l=260u
+* BETA MULTIPLIER
+* I = n*UT*ln(8)/R, 2.6 uA a branch at tt. Xn2 and Xp1 are cascoded so that neither sees VDD, which is what
+* made the first cut move 0.5% per 1% of supply.
+Xn1 gn gn vss vss sg13_lv_nmos w=10u l=2u ng=2          ; unit diode, weak inversion
+Xn2 n2 gn rb vss sg13_lv_nmos w=80u l=2u ng=16          ; K = 8 units, same finger as Xn1
+Xc2 gp vcn n2 vss sg13_lv_nmos w=20u l=1u ng=2          ; NMOS cascode, VDS(Xn2) ~0.18 V from vcn
+Xp2 gp gp vdd vdd sg13_lv_pmos w=24u l=16u ng=2         ; PMOS diode, W/L 1.5: VSG 0.58 V at ss leaves gp room for Xc2
+Xp1 p1 gp vdd vdd sg13_lv_pmos w=24u l=16u ng=2         ; mirror, 1:1
+Xpc1 gn vcp p1 vdd sg13_lv_pmos w=12u l=1u ng=2         ; PMOS cascode, VSD(Xp1) ~0.25 V from vcp
+* R: 8 rsil segments of 0.5 x 252 um (~3.5 kOhm each at 7 ohm/sq), drawn as one serpentine.
+Xr1 rb r1 vss rsil w=0.5u l=252u
+Xr2 r1 r2 vss rsil w=0.5u l=252u
+Xr3 r2 r3 vss rsil w=0.5u l=252u
+Xr4 r3 r4 vss rsil w=0.5u l=252u
+Xr5 r4 r5 vss rsil w=0.5u l=252u
+Xr6 r5 r6 vss rsil w=0.5u l=252u
+Xr7 r6 r7 vss rsil w=0.5u l=252u
+Xr8 r7 vss vss rsil w=0.5u l=252u
 
-* Start-up: a weak pull-up raises su while the multiplier is off; Xsi then pulls the PMOS gate line down until the
-* multiplier's NMOS gate rises and Xss pulls su low again. At the end only the pull-up's ~30 nA flows (into vsu).
-Xsp1 su1 vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1    ; weak pull-up, half 1: two long devices in series
-Xsp2 su vss su1 vdd sg13_lv_pmos w=0.15u l=40u ng=1     ; weak pull-up, half 2: ~30 nA at the end
-Xss su gn vsu vss sg13_lv_nmos w=4u l=2u ng=1           ; sense: sinks up to ~1 uA once gn is up, so su falls
-Xsi gp su vsu vss sg13_lv_nmos w=1u l=0.5u ng=1         ; injection: pulls gp low while su is high
+* CASCODE GATES
+Xl6 vcn gp vdd vdd sg13_lv_pmos w=6u l=32u ng=1         ; 0.33 uA
+Xtn vcn vcn tn vss sg13_lv_nmos w=2.5u l=1u ng=1        ; replica of Xc2 at 1/8 of its current
+Xbn2 tn tn vss vss sg13_lv_nmos w=5u l=40u ng=1         ; sets Xn2's drain: 0.3 V at ss, 0.17 V at ff
+Xsk vcp vbd vss vss sg13_lv_nmos w=4u l=12u ng=1        ; 0.17 uA; gate on vbd, which rises during start-up while gn is still low
+Xtp vcp vcp tp vdd sg13_lv_pmos w=0.6u l=1u ng=1        ; replica of Xpc1, slightly denser
+Xbp2 tp vcp vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1      ; triode, sets Xp1's drain 0.24-0.36 V below vdd
+
+* START-UP
+* While the multiplier is off, the weak pull-up holds su high, Xsi pulls gp down and Xsc pulls vcp down, so both
+* mirror sides conduct. Once gn is up, Xss holds su near vss. At the end only the pull-up's 24-60 nA flows into vsu.
+Xsp1 su1 vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1    ; weak pull-up, four long devices in series
+Xsp2 su2 vss su1 vdd sg13_lv_pmos w=0.15u l=40u ng=1
+Xsp3 su3 vss su2 vdd sg13_lv_pmos w=0.15u l=40u ng=1
+Xsp4 su vss su3 vdd sg13_lv_pmos w=0.15u l=40u ng=1
+Xss su gn vsu vss sg13_lv_nmos w=0.5u l=3u ng=1         ; sense: holds su near vss once gn is up
+Xsi gp su vsu vss sg13_lv_nmos w=0.5u l=1u ng=1         ; injection into the PMOS gate line
+Xsc vcp su vsu vss sg13_lv_nmos w=0.3u l=2u ng=1        ; injection into the PMOS cascode gate
 Xcsu su vss cparasitic c=2f
+* Precharge vbn up to about vcn - VT with a follower, because its leg alone slews the line's ~9 pF at 0.9 uA.
+* In operation vcn - vbn is 0.04-0.21 V, below the follower's threshold, and it leaks under 10 nA.
+Xpre vdd vcn vbn vss sg13_lv_nmos w=2u l=0.5u ng=1
 
-* Output legs from the PMOS line gp (W/L relative to Xp2's 6/16; currents from the tt operating point).
-Xl1 vbn gp vdd vdd sg13_lv_pmos w=4u l=32u ng=1         ; leg into the NMOS line: 1/3 of Xp2, 0.88 uA
-Xbn vbn vbn vss vss sg13_lv_nmos w=4u l=40u ng=1        ; NMOS line diode: long L, low gm/I (noise), L matches I_fix
-Xl2 vbp vbn vss vss sg13_lv_nmos w=4u l=40u ng=1        ; NMOS leg into the PMOS line
-Xbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=32u ng=1        ; PMOS line diode, the same size as the core's Mpb
-Xl3 vbd gp vdd vdd sg13_lv_pmos w=8u l=32u ng=1         ; leg into the feedback-device diode: 2/3 of Xp2, 1.72 uA
-Xbd vbd vbd vss vss sg13_lv_nmos w=32u l=12u ng=4        ; 1.72 uA in W32/L12: ~9x the density of Mcs (W80/L6, ~1 uA), so
-*                                                        vbd = VGS_cs + ~70 mV (weak inversion)
-Xl4 vbcg gp vdd vdd sg13_lv_pmos w=2u l=16u ng=1        ; leg into the common-gate line: 1/3 of Xp2, 0.93 uA
-Xcg1 vbcg vbcg cg0 vss sg13_lv_nmos w=1u l=1u ng=1      ; replica of the core's Mcg (W20/L1) at ~1 uA/um
-Xcg0 cg0 cg0 vss vss sg13_lv_nmos w=3u l=1u ng=1        ; ground-referenced diode: sets the photodiode node (~0.3 V)
-Xl5 ibdac gp vdd vdd sg13_lv_pmos w=2.2u l=32u ng=1      ; DAC reference: 0.18 of Xp2, 0.51 uA
+* OUTPUT LINES
+* The legs keep L 32 for noise and are widened with Xp2 to keep their currents; at L 32 their own
+* drain dependence adds under 0.01 %/% to the supply sensitivity.
+Xl1 vbn gp vdd vdd sg13_lv_pmos w=16u l=32u ng=2        ; 0.86 uA into the NMOS line
+Xbn vbn vbn vss vss sg13_lv_nmos w=4u l=40u ng=1        ; NMOS line diode, L matches I_fix
+Xl2 vbp vbn vss vss sg13_lv_nmos w=4u l=40u ng=1        ; NMOS leg into the PMOS line, no room for a cascode at ss
+Xbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=32u ng=1        ; PMOS line diode, the core's Mpb size
+Xl3 vbd gp vdd vdd sg13_lv_pmos w=31.3u l=32u ng=4      ; 1.68 uA into the feedback-device diode
+Xbd vbd vbd vss vss sg13_lv_nmos w=32u l=12u ng=4       ; ~9x the density of Mcs: vbd = VGS(Mcs) + ~70 mV
+Xl4 vbcg gp vdd vdd sg13_lv_pmos w=8.45u l=16u ng=1     ; 0.91 uA into the common-gate line
+Xcg1 vbcg vbcg cg0 vss sg13_lv_nmos w=1u l=1u ng=1      ; replica of Mcg
+Xcg0 cg0 cg0 vss vss sg13_lv_nmos w=3u l=1u ng=1        ; ground-referenced diode
+Xl5 ibdac gp vdd vdd sg13_lv_pmos w=9.25u l=32u ng=1    ; 0.49 uA into the DAC's reference diode
 
-* Decoupling of the lines that reach the input node (ripple and noise), kit MIM capacitors.
-Xc1 vbcg vss cap_cmim w=20u l=20u                        ; ~0.6 pF on the common-gate line
-Xc2 vbn vss cap_cmim w=20u l=20u                         ; ~0.6 pF on the NMOS line
+* DECOUPLING
+Xc1 vbcg vss cap_cmim w=20u l=20u
+Xc2f vbn vss cap_cmim w=20u l=20u
 
-* Estimated wire loads on the long lines.
+* WIRE LOADS
 Xw1 vbp vss cparasitic c=5f
 Xw2 vbn vss cparasitic c=5f
 Xw3 vbcg vss cparasitic c=5f

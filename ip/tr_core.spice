@@ -28,10 +28,4 @@ Xmfs vout snk vss vss sg13_lv_nmos w=8u l=40u ng=1     ; sink 2 uA; low gm/I for
 Xmsd snk snk vss vss sg13_lv_nmos w=8u l=40u ng=1      ; sink diode: a line of its own, so the sink's Cgd kicks no shared line
 Xmps snk vbp vdd vdd sg13_lv_pmos w=18u l=32u ng=2     ; sink leg 2 uA from vbp
 
-* WIRE LOADS
-Xw1 iin vss cparasitic c=5f        ; photodiode node to the pad side and the DAC
-Xw2 vout vss cparasitic c=10f      ; output to the ADC and the comparator
-Xw3 m vss cparasitic c=2f
-Xw4 y vss cparasitic c=2f
-Xw5 amp vss cparasitic c=2f
 .ends tr_core

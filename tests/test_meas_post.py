@@ -1,6 +1,3 @@
-"""The benches' post scripts (meas/post_*.py), run as signoff runs them: a subprocess from
-the project's root, reading $SIGNOFF_DIR/<bench>.raw or --raw, printing `name = number`."""
-
 import math
 import os
 import re
@@ -24,7 +21,10 @@ W = 2 * math.pi * F
 
 
 def post(script, *args, run_dir=None):
-    """Run meas/post_<script>.py; returns (exit code, {figure: value}, stdout, stderr)."""
+    """Run meas/post_<script>.py from the project's root as signoff does.
+
+    Returns (exit code, {figure: value}, stdout, stderr).
+    """
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
     if run_dir is not None:
         env["SIGNOFF_DIR"] = str(run_dir)
@@ -45,7 +45,7 @@ def figures_of(script, *args, run_dir=None):
     return figs
 
 
-# ---- dc ------------------------------------------------------------------------------------
+# DC
 
 def test_dc_straight_line():
     figs = figures_of("dc", "--raw", CASES / "dc_line.raw")
@@ -78,7 +78,7 @@ def test_dc_without_a_dark_point_fails(tmp_path):
     assert rc != 0 and out == "" and "iph = 0" in err
 
 
-# ---- psrr ----------------------------------------------------------------------------------
+# PSRR
 
 def test_psrr_from_ngspice_tones():
     # psrr_tone.cir: vdd 10 mV at phase 0.3, vout 0.2 mV at 1.1 with a 2 V/s ramp and a
@@ -118,13 +118,22 @@ def test_psrr_options_and_sign(tmp_path):
     assert rc != 0 and out == "" and "7 whole periods" in err
 
 
-# ---- biasstart -----------------------------------------------------------------------------
+# BIASSTART
 
-def test_biasstart_known_exponential():
+def biasstart_dc_record(path, sens=0.05, i_mid=10e-6):
+    """DC sweep beside a biasstart record: idd rises by `sens` %/% around 1.2 V."""
+    vdd = np.linspace(1.11, 1.29, 10)
+    idd = i_mid * (1 + sens * (vdd - 1.2) / 1.2)
+    write_raw(path, {"v-sweep": ("voltage", vdd + 0.01), "v(vdd)": ("voltage", vdd), "idd": ("current", idd)})
+
+
+def test_biasstart_known_exponential(tmp_path):
     # biasstart_exp.cir: vdd reaches 90% at 1.8 us; ibias = 25 uA (1 - exp(-(t - 3 us)/2 us))
     # enters its 5% band at 3 us + 2 us ln 20; istart decays to nothing.
-    figs = figures_of("biasstart", "--raw", CASES / "biasstart_exp.raw")
-    assert set(figs) == {"start_us", "ibias_end_ua", "startup_end_na"}
+    shutil.copy(CASES / "biasstart_exp.raw", tmp_path / "biasstart.raw")
+    biasstart_dc_record(tmp_path / "biasstart_dc.raw")
+    figs = figures_of("biasstart", run_dir=tmp_path)
+    assert set(figs) == {"start_us", "ibias_end_ua", "startup_end_na", "vdd_sens_pct"}
     assert figs["start_us"] == pytest.approx(3 + 2 * math.log(20) - 1.8, abs=2e-3)
     assert figs["ibias_end_ua"] == pytest.approx(25, rel=1e-5)
     assert figs["startup_end_na"] == pytest.approx(0, abs=1e-6)
@@ -136,6 +145,7 @@ def biasstart_record(path, t_start, i_end, istart_end):
     ibias = np.where(t < t_start, 0.0, i_end * (1 - np.exp(-(t - t_start) / 1e-6)))
     write_raw(path, {"time": ("time", t), "v(vdd)": ("voltage", vdd), "ibias": ("current", ibias),
                      "istart": ("current", istart_end + 0 * t)})
+    biasstart_dc_record(Path(path).with_name("biasstart_dc.raw"))
 
 
 def test_biasstart_early_start_is_zero_and_signs_are_magnitudes(tmp_path):
@@ -156,7 +166,7 @@ def test_biasstart_that_never_starts_fails(tmp_path):
     assert rc != 0 and out == "" and "zero" in err
 
 
-# ---- frontend ------------------------------------------------------------------------------
+# FRONTEND
 
 VDD, VREF = 1.2, 0.4
 EDGE = 10e-9
@@ -287,12 +297,11 @@ def test_frontend_bit_between_levels_fails(tmp_path):
     assert rc != 0 and "no logic level" in err
 
 
-# ---- every script against bad files -------------------------------------------------------
+# EVERY SCRIPT AGAINST BAD FILES
 
 SCRIPTS = {"dc": [], "psrr": [], "biasstart": [], "frontend": ["--tstep", "70e-6"]}
 BAD = ["empty.raw", "truncated_bin.raw", "truncated_asc.raw", "truncated_header.raw",
        "garbled_header.raw", "garbled_values.raw", "nan.raw", "two_plots.raw", "missing.raw"]
-
 
 
 def good_record(script, path):
