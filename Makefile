@@ -55,5 +55,6 @@ build/gds/tr_core.gds: layout/tr_core.py layout/sg13.py
 rules: $(LAYOUTS)
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
 
-layout-png: build/gds/tr_trimdac.gds
-	$(PYTHON_EXE) layout/png.py $< doc/tr_trimdac_layout.png
+layout-png: $(LAYOUTS)
+	$(PYTHON_EXE) layout/png.py build/gds/tr_trimdac.gds doc/tr_trimdac_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/tr_core.gds doc/tr_core_layout.png

@@ -1,4 +1,4 @@
-ac: small-signal transimpedance from the photocurrent to vout; -3 dB bandwidth with the 10 pF photodiode
+ac: transimpedance and -3 dB bandwidth with the 10 pF photodiode
 .param iin_ua = 1
 .param code = 32
 .param half = 0
@@ -8,19 +8,24 @@ ac: small-signal transimpedance from the photocurrent to vout; -3 dB bandwidth w
 xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
 vsup vsrc 0 dc {vdd}
 vctl ctl 0 dc {iin_ua} ac 1
+
 .control
 set num_threads=1
 ac dec 40 100 100meg
-* 1 V of ctl is 1 uA, so v(vout) in V per uA; rt in kOhm is that times 1000
+
+* TRANSIMPEDANCE
+* One volt of ctl is 1 uA, so rt is in ohm.
 let rt = mag(v(vout))*1e6
 meas ac rt1k find rt at=1e3
 let bwlev = rt1k/sqrt(2)
 meas ac fbw when rt=bwlev fall=1
 let bw_khz = fbw/1e3
 let rt_kohm = rt1k/1e3
-* input resistance: photodiode node voltage per unit of photocurrent, 1 kHz
+
+* INPUT RESISTANCE
 let rin = mag(v(iin))*1e6
 meas ac rin_ohm find rin at=1e3
+
 echo "bw_khz = $&bw_khz"
 echo "rt_kohm = $&rt_kohm"
 echo "rin_ohm = $&rin_ohm"

@@ -1,6 +1,4 @@
-* codebuf: the kit buffers through which the logic drives the trim code, the half cell and the comparator clock
-* (hand-written bench element). Inputs c0..c5, ch, ck (rail-to-rail levels from the bench); outputs d0..d5, dh,
-* cmp_clk on the IP's pins; powered from the IP's supply pin, as the logic's output buffers would be.
+* The buffers sit on the IP's supply pin, as the logic's output buffers would.
 .subckt codebuf vdd c0 c1 c2 c3 c4 c5 ch ck d0 d1 d2 d3 d4 d5 dh cmp_clk
 xb0 d0 c0 vdd 0 sg13g2_buf_1
 xb1 d1 c1 vdd 0 sg13g2_buf_1

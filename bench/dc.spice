@@ -1,5 +1,5 @@
-dc: photocurrent 0 to 20 uA at a fixed trim code; linearity, span, dark level, LSB and DAC droop
-* Figures: lin_pct_fs and span_mv (post script, from dc.raw), lsb_mv, dark_mid_lsb, dac_droop_lsb (here).
+dc: transfer over 0 to 20 uA at a fixed trim code
+* Figures: lin_pct_fs, span_mv (post script), lsb_mv, dark_mid_lsb, dark32_mv, dac_droop_lsb, ilsb_na
 .param code = 32
 .param half = 0
 .include $ROOT/ip/tr_top.spice
@@ -8,19 +8,25 @@ dc: photocurrent 0 to 20 uA at a fixed trim code; linearity, span, dark level, L
 xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
 vsup vsrc 0 dc {vdd}
 vctl ctl 0 dc 0
-* Replica trim DAC held at code 63, its output forced to the photodiode node's voltage, to read the DAC's current
-* as the node moves with the photocurrent (a bench copy with its own bias copy; the IP's DAC is not touched).
+
+* DAC REPLICA
+* A bench copy of the DAC with its own bias, at code 63, its output forced to the photodiode node's voltage.
+* It reads the DAC current as the node moves with the photocurrent, and the IP's own DAC is left alone.
 xbr vddp 0 0 nc_bp nc_bn nc_cg nc_bd ibr tr_bias
 xdr vddp 0 iinr dr1 dr1 dr1 dr1 dr1 dr1 0 ibr tr_trimdac
 vdr1 dr1 0 dc {vdd}
 eiin iinf 0 iin 0 1
 vmeas iinf iinr dc 0
+
 .control
 set num_threads=1
+
+* TRANSFER
 dc vctl 0 20 0.5
 let iph = v(ctl)*1e-6
 write dc.raw iph v(vout)
-* dark level at the ends and the middle of the code range
+
+* DARK LEVEL AND LSB
 alterparam code = 0
 reset
 op
@@ -44,7 +50,9 @@ echo "lsb_mv = $&lsb_mv"
 echo "dark_mid_lsb = $&dark_mid_lsb"
 echo "dark32_mv = $&dark32_mv"
 set lsbv = $&lsb
-* DAC droop at code 63 over the photocurrent range, in LSB of the DAC's own step
+
+* DAC DROOP AT CODE 63
+* The droop is read in LSB of the replica's own step, from 0 to 20 uA.
 alterparam code = 63
 reset
 dc vctl 0 20 20

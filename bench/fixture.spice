@@ -1,21 +1,21 @@
-* fixture: the front end in its system, shared by the transistor benches (hand-written).
-* The deck places the IP (pins vddp, iin, vout, vrefp, cmp_clk, cmp, d0..d5, dh), defines the supply source on
-* node vsrc and the photocurrent control on node ctl (1 uA per volt),
-* and the parameters vdd (from signoff), code (trim code 0..63) and half (0 or 1).
+* CODE BITS
 .param b0 = {code - 2*floor(code/2)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b2 = {floor(code/4) - 2*floor(code/8)}
 .param b3 = {floor(code/8) - 2*floor(code/16)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}
 .param b5 = {floor(code/32) - 2*floor(code/64)}
-* Supply through its source impedance.
+
+* SUPPLY AND REFERENCE IMPEDANCE
 rsup vsrc vddp 10
-* The reference (vrefp) through its impedance.
 .include $ROOT/bench/reference.spice
-* The photodiode and the ADC sampling capacitor (2 pF kit MIM) on the IP's pins (the deck places the IP).
+
+* PHOTODIODE AND ADC LOAD
 xpd iin ctl photodiode
-xcadc vout 0 cap_cmim w=36u l=36u
-* Static code and a stopped comparator clock, through kit buffers as the logic would drive them.
+xcadc vout 0 cap_cmim w=36u l=36u                 ; 2 pF sampling capacitor
+
+* STATIC CODE, CLOCK STOPPED
+* Levels go through the kit buffers, as the logic would drive them.
 vc0 c0 0 dc {b0*vdd}
 vc1 c1 0 dc {b1*vdd}
 vc2 c2 0 dc {b2*vdd}

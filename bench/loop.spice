@@ -1,8 +1,5 @@
 loop: return ratio of either feedback loop of the core, Tian's two-injection probe
-* probe = 0: the loop that sets the transfer, cut between y (Mcs, Mpb, Mp3 drains) and g4 (pair and follower
-* gates); probe = 1: the node regulator, cut between amp (Ma, Mpa, Cc) and cgate (Mcg's gate). Two .ac runs give
-* the voltage and current return ratios Tv and Ti, and T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* Figures: pm_deg (angle between T and -1 where |T| = 1), ugf_khz, loop_db (|T| at 100 Hz).
+* Figures: pm_deg (angle between T and -1 where |T| = 1), ugf_khz, loop_db (|T| at 100 Hz)
 .param iin_ua = 1
 .param code = 32
 .param half = 0
@@ -20,6 +17,7 @@ vsup vsrc 0 dc {vdd}
 vctl ctl 0 dc {iin_ua}
 
 * PROBES
+* probe 0 cuts the transfer loop between y and g4, probe 1 the node regulator between amp and cgate.
 vpt g4 y dc 0 ac 0
 ipt 0 y dc 0 ac 0
 vpn cgate amp dc 0 ac 0
@@ -27,6 +25,8 @@ ipn 0 amp dc 0 ac 0
 
 .control
 set num_threads=1
+
+* VOLTAGE AND CURRENT INJECTION
 if probe = 0
   alter vpt acmag=1
   ac dec 40 100 1g
@@ -44,13 +44,16 @@ else
   ac dec 40 100 1g
   let ti = (1 + i(vpn))/(-i(vpn))
 end
+
+* RETURN RATIO
 let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(tl)
 let tph = 180/pi*cph(tl)
 meas ac ugf when tmag=1 fall=1
 meas ac phu find tph at=ugf
 meas ac t100 find tmag at=100
-* the margin is the angle between T and -1 at the crossing, whatever turn the unwrapped phase is on
+
+* The margin is the angle between T and -1 at the crossing, whatever turn the unwrapped phase is on.
 let phw = phu - 360*floor((phu + 180)/360)
 let pm_deg = 180 - abs(phw)
 let ugf_khz = ugf/1e3

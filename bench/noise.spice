@@ -1,7 +1,6 @@
-noise: input-referred current noise at 1 kHz and 10 uA, from .noise (photocurrent shot noise excluded)
-* Figure: in_pa_rthz. The photocurrent is a noiseless controlled source of 1 uA per volt of ctl, so the
-* input-referred noise of ctl in V/rtHz is the input current noise in uA/rtHz. The photodiode's 100 MOhm shunt
-* and every transistor and resistor of the IP make noise.
+noise: input-referred current noise at 1 kHz and 10 uA, photocurrent shot noise excluded
+* The photocurrent source is noiseless at 1 uA per volt of ctl, so the noise referred to ctl in V/rtHz is the
+* input current noise in uA/rtHz.
 .param iin_ua = 10
 .param code = 32
 .param half = 0
@@ -11,6 +10,7 @@ noise: input-referred current noise at 1 kHz and 10 uA, from .noise (photocurren
 xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
 vsup vsrc 0 dc {vdd}
 vctl ctl 0 dc {iin_ua} ac 1
+
 .control
 set num_threads=1
 noise v(vout) vctl lin 2 1000 1001

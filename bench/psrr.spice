@@ -1,6 +1,5 @@
-psrr: rejection of a 100 kHz supply ripple at 10 uA (transient, sine fit over whole periods in the post script)
-* The ripple is a 10 mV sine on the supply source, behind the 10 Ohm source impedance; the post script fits it at
-* the IP's supply pin (vdd), at vout, and at the photodiode node (vpd). Figures: psrr_db, pd_follow.
+psrr: rejection of a 100 kHz supply ripple at 10 uA
+* The post script fits the ripple at the IP's supply pin (vdd), at vout and at the photodiode node (vpd).
 .param iin_ua = 10
 .param code = 32
 .param half = 0
@@ -8,8 +7,11 @@ psrr: rejection of a 100 kHz supply ripple at 10 uA (transient, sine fit over wh
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/fixture.spice
 xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
+
+* SUPPLY WITH 10 MV RIPPLE
 vsup vsrc 0 dc {vdd} sin({vdd} 10m 100k 10u)
 vctl ctl 0 dc {iin_ua}
+
 .control
 set num_threads=1
 tran 20n 80u 10u

@@ -1,8 +1,6 @@
-settle: dark settling of the output after the trim code steps from 32 to {code} (the search's slot length)
-* In the dark, the code steps at 10 us from 32 to {code} through the kit buffers; the figure is the time from the
-* step until vout stays within 1/4 LSB of its final value (LSB: the smallest of the dc bench's corner figures,
-* 1.41 mV at ss, so the band is 0.35 mV at every corner). Figure: settle_us. The search gives each bit
-* SLOT - 1 = 4 cycles (4 us) to settle.
+settle: dark settling of the output after the trim code steps from 32 to {code}
+* The band is 0.35 mV at every corner, about 1/4 of the smallest LSB of the dc bench (ss). The search leaves
+* each bit 4 cycles (4 us) to settle.
 .param code = 0
 .param half = 0
 .param tsw = 10u
@@ -21,7 +19,9 @@ xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
 xpd iin ctl photodiode
 xcadc vout 0 cap_cmim w=36u l=36u
 vctl ctl 0 dc 0
-* code 32 until tsw, then {code} (bit 5 falls, the others rise as the target needs), 1 ns edges
+
+* CODE STEP AT TSW
+* Bit 5 always falls, so {code} must be below 32. The other bits rise as the target needs, with 1 ns edges.
 vc5 c5 0 pwl(0 {vdd} {tsw} {vdd} {tsw+1n} 0)
 vc4 c4 0 pwl(0 0 {tsw} 0 {tsw+1n} {b4*vdd})
 vc3 c3 0 pwl(0 0 {tsw} 0 {tsw+1n} {b3*vdd})
@@ -31,10 +31,13 @@ vc0 c0 0 pwl(0 0 {tsw} 0 {tsw+1n} {b0*vdd})
 vch ch 0 dc 0
 vck ck 0 dc 0
 xcb vddp c0 c1 c2 c3 c4 c5 ch ck d0 d1 d2 d3 d4 d5 dh cmp_clk codebuf
+
 .tran 10n 30u
 .control
 set num_threads=1
 run
+
+* LAST EXIT FROM THE BAND
 meas tran vfin avg v(vout) from=25u to=30u
 let dev = abs(v(vout) - vfin)
 let bandv = 0.35e-3

@@ -1,6 +1,5 @@
-step: closed-loop response of the whole transfer to a small photocurrent step in the dark at {code}
-* The photocurrent steps from 0 to 0.5 uA at 5 us (20 ns edge). Figures: overshoot_pct (peak beyond the final
-* step, share of the step), settle_us (from the edge until vout stays within 2% of the step of its final value).
+step: closed-loop response to a small photocurrent step in the dark at {code}
+* Figures: overshoot_pct (peak beyond the final value, share of the step), settle_us (2% of the step)
 .param code = 0
 .param half = 0
 .param step_ua = 0.5
@@ -9,16 +8,23 @@ step: closed-loop response of the whole transfer to a small photocurrent step in
 .include $ROOT/bench/fixture.spice
 xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
 vsup vsrc 0 dc {vdd}
+
+* STEP AT 5 US, 20 NS EDGE
 vctl ctl 0 pwl(0 0 5u 0 5.02u {step_ua})
+
 .tran 5n 15u
 .control
 set num_threads=1
 run
+
+* OVERSHOOT
 meas tran v0 avg v(vout) from=4u to=5u
 meas tran v1 avg v(vout) from=13u to=15u
 meas tran vpk max v(vout) from=5u to=15u
 let dv = v1 - v0
 let overshoot_pct = 100*(vpk - v1)/dv
+
+* SETTLING
 let dev = abs(v(vout) - v1)
 let band = 0.02*abs(dv)
 meas tran tlast when dev=band fall=last

@@ -1,6 +1,6 @@
-supply: supply current at 10 uA in, code 32, comparator clock stopped (from a transient, not an operating point)
-* Figure: idd_ua, the mean current drawn from the supply source over 10 us after 20 us of settling; it includes
-* the 10 uA photocurrent, which the input branch draws from the supply.
+supply: supply current at 10 uA in, code 32, comparator clock stopped after four strobes
+* The mean is taken over a transient, not an operating point, and it includes the 10 uA photocurrent, which the
+* input branch draws from the supply.
 .param iin_ua = 10
 .param code = 32
 .param half = 0
@@ -10,9 +10,17 @@ supply: supply current at 10 uA in, code 32, comparator clock stopped (from a tr
 xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
 vsup vsrc 0 dc {vdd}
 vctl ctl 0 dc {iin_ua}
+.csparam vdd = {vdd}
+
 .control
 set num_threads=1
+* Four strobes before the window, as the search leaves the comparator: a latch never clocked rests at its
+* metastable point in the operating point and the kit buffers behind it then draw crowbar current.
+let ckhi = vdd
+alter @vck[pulse] = [ 0 $&ckhi 2u 1n 1n 0.5u 1u 4 ]
 tran 50n 30u
+
+* MEAN OVER 20 TO 30 US
 meas tran iavg avg i(vsup) from=20u to=30u
 let idd_ua = -iavg*1e6
 echo "idd_ua = $&idd_ua"

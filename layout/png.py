@@ -15,6 +15,7 @@ SHOWN = [
     (8, 0, 0x2040D0, 1),  # Metal1
     (10, 0, 0xB040C0, 1),  # Metal2
     (30, 0, 0x30B0B0, 1),  # Metal3
+    (36, 0, 0xE08040, 2),  # MIM
 ]
 
 view = lay.LayoutView()

@@ -73,7 +73,7 @@ pair_b = finger("nmos", PAIR["w"], PAIR["l"], "vss", "d4", "g4", "Xm4b")
 upper = (
     [dummy("nmos", PAIR["w"], PAIR["l"]), pair_a, pair_b, dummy("nmos", PAIR["w"], PAIR["l"])]
     + fingers(8, "nmos", 10.0, 6.0, "d4", "y", "vbd", "Xmcs")
-    + fingers(4, "nmos", 8.0, 8.0, "vout", "vdd", "g4", "Xmf")
+    + fingers(6, "nmos", 5.0, 8.0, "vout", "vdd", "g4", "Xmf")
 )
 lower = (
     [dummy("nmos", PAIR["w"], PAIR["l"]), pair_b, pair_a, dummy("nmos", PAIR["w"], PAIR["l"])]

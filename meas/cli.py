@@ -1,9 +1,5 @@
-"""What the post scripts share: the raw file's path, figure lines, and failing loudly.
-
-A post script runs after its deck, from the project's root, with the run folder in
-SIGNOFF_DIR. It prints only `name = number` lines on stdout; any error goes to stderr
-with a non-zero exit, so a record that cannot be measured never reads as a figure.
-"""
+"""Only `name = number` lines go to stdout. An error goes to stderr with a non-zero exit, so a record that
+cannot be measured never reads as a figure."""
 
 import argparse
 import math
@@ -13,7 +9,7 @@ from pathlib import Path
 
 
 def parser(bench, about):
-    """Argument parser with the --raw option; default $SIGNOFF_DIR/<bench>.raw."""
+    """Parser with --raw, whose default is $SIGNOFF_DIR/<bench>.raw."""
     p = argparse.ArgumentParser(prog=f"post_{bench}", description=about)
     p.add_argument("--raw", help=f"raw file (default: $SIGNOFF_DIR/{bench}.raw)")
     return p
@@ -29,7 +25,7 @@ def raw_path(args, bench):
 
 
 def figure_line(name, value):
-    """`name = number`; integers print as integers."""
+    """An integer prints as an integer."""
     if isinstance(value, int):
         return f"{name} = {value}"
     if not math.isfinite(value):
@@ -38,7 +34,7 @@ def figure_line(name, value):
 
 
 def run(bench, measure, argv=None):
-    """Call measure(argv) -> [(name, value)], print the figures, or the error and exit 1."""
+    """Print the [(name, value)] of measure(argv), or the error with exit code 1."""
     try:
         lines = [figure_line(n, v) for n, v in measure(argv)]
     except Exception as err:

@@ -1,8 +1,5 @@
-"""The figures' equations, on records of samples (x, y) or (t, y).
-
-Transient records from ngspice have uneven time steps: means are time integrals of the
-piecewise-linear record, and the sine fit resamples it on an even grid.
-"""
+"""Transient records from ngspice have uneven time steps. Means are therefore time integrals of the
+piecewise-linear record, and the sine fit resamples it on an even grid."""
 
 import math
 
@@ -24,7 +21,7 @@ def _as_record(x, y, min_points):
 
 
 def best_fit_line(x, y):
-    """Least-squares line y ~ slope*x + intercept; returns (slope, intercept)."""
+    """Least-squares (slope, intercept) of y ~ slope*x + intercept."""
     x, y = _as_record(x, y, 2)
     if np.ptp(x) == 0:
         raise MeasError("best-fit line over a sweep of zero width")
@@ -33,10 +30,7 @@ def best_fit_line(x, y):
 
 
 def linearity_pct_fs(x, y):
-    """Deviation from the best-fit line, max|y - fit|, in % of full scale.
-
-    FS = |slope * (max(x) - min(x))|, the fitted line's rise over the sweep.
-    """
+    """max|y - fit| in % of FS = |slope * (max(x) - min(x))|, the fitted line's rise over the sweep."""
     x, y = _as_record(x, y, 3)
     slope, intercept = best_fit_line(x, y)
     full_scale = abs(slope * np.ptp(x))
@@ -47,7 +41,7 @@ def linearity_pct_fs(x, y):
 
 
 def value_at(t, y, t0):
-    """y at time t0, linear between samples; t0 must lie in the record."""
+    """y at t0, linear between samples. t0 must lie in the record."""
     t, y = _as_record(t, y, 1)
     _inside(t, t0, t0, "sample time")
     return float(np.interp(t0, t, y))
@@ -61,7 +55,7 @@ def _inside(t, t_start, t_end, what):
 
 
 def window_mean(t, y, t_end, width):
-    """Time mean of y over [t_end - width, t_end]: (1/width) * integral of y dt."""
+    """(1/width) * integral of y dt over [t_end - width, t_end]."""
     t, y = _as_record(t, y, 2)
     if not width > 0:
         raise MeasError(f"window width {width} is not positive")
@@ -91,12 +85,10 @@ class SineFit:
 
 
 def sine_fit(t, y, freq, periods=None, t_end=None, points_per_period=256, min_samples_per_period=8):
-    """Least-squares fit of offset + a*sin(2 pi f t) + b*cos(2 pi f t) over whole periods.
+    """Least-squares fit of offset + a*sin(2 pi f t) + b*cos(2 pi f t) over whole periods ending at t_end.
 
-    The window is `periods` whole periods ending at t_end (default: the record's end);
-    periods=None takes as many whole periods as the record holds. A record shorter than
-    one period, or than the periods asked for, is refused. The record is resampled on an
-    even grid of whole periods, over which 1, sin and cos are orthogonal.
+    periods=None takes as many whole periods as the record holds, and a record shorter than the periods
+    asked for is refused. The even grid of whole periods keeps 1, sin and cos orthogonal.
     """
     t, y = _as_record(t, y, 2)
     if not freq > 0:
@@ -127,7 +119,7 @@ def sine_fit(t, y, freq, periods=None, t_end=None, points_per_period=256, min_sa
 
 
 def crossings(t, y, threshold, edge):
-    """Times where y crosses threshold: edge 'rising' (below -> at or above) or 'falling'."""
+    """Times where y crosses threshold, 'rising' (from below to at or above) or 'falling'."""
     t, y = _as_record(t, y, 2)
     high = y >= threshold
     if edge == "rising":
@@ -140,7 +132,7 @@ def crossings(t, y, threshold, edge):
 
 
 def first_at_or_above(t, y, level):
-    """First time y >= level (the record's start if it begins there)."""
+    """First time y >= level, the record's start if it begins there."""
     t, y = _as_record(t, y, 2)
     if y[0] >= level:
         return float(t[0])
@@ -151,10 +143,9 @@ def first_at_or_above(t, y, level):
 
 
 def settle_time(t, y, final, band):
-    """Last time |y - final| > band: the first time after which y stays within the band.
+    """Time after which y stays within final +/- band, interpolated where y enters the band.
 
-    Interpolated where y enters the band; the record's start if y is never outside,
-    its end if y is outside at the end.
+    It is the record's start if y is never outside, and its end if y is outside at the end.
     """
     t, y = _as_record(t, y, 2)
     if not band > 0:

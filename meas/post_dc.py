@@ -1,9 +1,4 @@
-"""Post script of the `dc` bench: linearity and span of vout over the photocurrent sweep.
-
-Vectors: iph (swept photocurrent, A, 0 to 20 uA) and vout (V).
-  lin_pct_fs = max|vout - best-fit line| / |slope * (iph_max - iph_min)| * 100
-  span_mv    = (vout at the largest iph - vout at iph = 0) * 1e3
-"""
+"""Linearity and span of vout over the photocurrent sweep of the dc bench."""
 
 import sys
 

@@ -1,23 +1,6 @@
-"""Post script of the `frontend` bench: power-up, calibration and span of the whole circuit.
+"""Power-up, calibration and span of the frontend bench.
 
-Vectors: time, vdd, vout, vref (the comparator's reference pin), done, cmp_clk, d0..d5,
-dh (logic levels in volts at the IP's pins), ibias (A). Tr is the ripple period,
-Tc the clock period, tstep the time of the 0 -> 20 uA photocurrent step.
-  VDD            = mean of vdd over [tstep - Tr, tstep]; logic threshold VDD/2
-  t_pu           = first time vdd >= 0.9 * VDD
-  t_s1           = first rising edge of cmp_clk (first strobe)
-  t_done         = last rising edge of done before tstep; done must be high at tstep
-  offset_raw_mv  = mean(vout - vref) over [t_s1 - Tr, t_s1]       (window after t_pu)
-  dark_final     = mean(vout) over [tstep - Tr, tstep]
-  offset_cal_mv  = mean(vout - vref) over [tstep - Tr, tstep]      (window after t_done)
-  t_settle       = last time before tstep with |vout - dark_final| > 1 mV
-  cal_cycles     = ceil((max(t_done, t_settle) - t_pu) / Tc)
-  t_bias         = first time before tstep after which ibias stays within 5% of its mean
-                   over [tstep - Tr, tstep]
-  strobe_margin_cycles = floor((t_s1 - t_bias) / Tc)
-  code           = d5..d0 at tstep, binary; trim_margin_lsb = min(code, 63 - code); half = dh
-  span_mv        = mean(vout) over the record's last whole ripple period - dark_final
-                   (window after tstep)
+Every mean is taken over one whole ripple period, so the square ripple averages out.
 """
 
 import math
@@ -27,20 +10,19 @@ if __package__ in (None, ""):  # run as a file: python3 meas/post_frontend.py
     from pathlib import Path
     sys.path[0] = str(Path(__file__).resolve().parent.parent)
 
-
 from meas import MeasError, cli
 from meas.fit import crossings, first_at_or_above, settle_time, value_at, window_mean
 from meas.raw import check_time, read_raw
 
 BENCH = "frontend"
 BITS = [f"d{i}" for i in range(6)]
-SETTLE_BAND = 1e-3   # V, dark level settled within +/- 1 mV
-BIAS_BAND = 0.05     # bias within 5% of its end value
-CYCLE_TOL = 1e-6     # cycles: a count that is whole to this is not rounded up
+SETTLE_BAND = 1e-3   # V, dark level
+BIAS_BAND = 0.05     # share of the end current
+CYCLE_TOL = 1e-6     # a count this close to whole is not rounded up
 
 
 def logic_level(t, v, t0, vdd, name):
-    """0 or 1 of a pin at time t0: below 0.3*VDD or above 0.7*VDD, else an error."""
+    """0 or 1 of a pin at t0, which must be below 0.3*VDD or above 0.7*VDD."""
     v0 = value_at(t, v, t0)
     if v0 <= 0.3 * vdd:
         return 0
@@ -60,14 +42,16 @@ def measure(argv=None):
     rec = read_raw(cli.raw_path(args, BENCH), names)
     t = check_time(rec["time"])
     vdd, vout, vref, ibias = rec["v(vdd)"], rec["v(vout)"], rec["v(vref)"], rec["ibias"]
-    tr, tc, tstep = args.ripple_period, args.clk_period, args.tstep
+    ripple, cycle, tstep = args.ripple_period, args.clk_period, args.tstep
 
-    vdd_final = window_mean(t, vdd, tstep, tr)
+    # POWER-UP
+    vdd_final = window_mean(t, vdd, tstep, ripple)
     if not vdd_final > 0:
         raise MeasError(f"VDD before the step is {vdd_final:.3g} V: the supply never came up")
     t_pu = first_at_or_above(t, vdd, 0.9 * vdd_final)
     half_vdd = 0.5 * vdd_final
 
+    # FIRST STROBE, LAST DONE
     strobes = crossings(t, rec["v(cmp_clk)"], half_vdd, "rising")
     if strobes.size == 0:
         raise MeasError("cmp_clk never rises: no strobe")
@@ -80,27 +64,30 @@ def measure(argv=None):
     if logic_level(t, rec["v(done)"], tstep, vdd_final, "done") != 1:
         raise MeasError("done is low at the step")
 
-    if t_s1 - tr < t_pu:
-        raise MeasError(f"raw offset window starts at {t_s1 - tr:.6g} s, before power-up at {t_pu:.6g} s")
-    offset_raw = window_mean(t, vout - vref, t_s1, tr)
-    if tstep - tr < t_done:
-        raise MeasError(f"calibrated offset window starts at {tstep - tr:.6g} s, before done at {t_done:.6g} s")
-    dark_final = window_mean(t, vout, tstep, tr)
-    offset_cal = window_mean(t, vout - vref, tstep, tr)
+    # OFFSETS AND CYCLES
+    if t_s1 - ripple < t_pu:
+        raise MeasError(f"raw offset window starts at {t_s1 - ripple:.6g} s, before power-up at {t_pu:.6g} s")
+    offset_raw = window_mean(t, vout - vref, t_s1, ripple)
+    if tstep - ripple < t_done:
+        raise MeasError(f"calibrated offset window starts at {tstep - ripple:.6g} s, before done at {t_done:.6g} s")
+    dark_final = window_mean(t, vout, tstep, ripple)
+    offset_cal = window_mean(t, vout - vref, tstep, ripple)
     t_settle = settle_time(t[before], vout[before], dark_final, SETTLE_BAND)
-    cal_cycles = math.ceil((max(t_done, t_settle) - t_pu) / tc - CYCLE_TOL)
+    cal_cycles = math.ceil((max(t_done, t_settle) - t_pu) / cycle - CYCLE_TOL)
 
-    i_end = window_mean(t, ibias, tstep, tr)
+    # STROBE MARGIN
+    i_end = window_mean(t, ibias, tstep, ripple)
     if i_end == 0:
         raise MeasError("bias current is zero before the step")
     t_bias = settle_time(t[before], ibias[before], i_end, BIAS_BAND * abs(i_end))
-    strobe_margin = math.floor((t_s1 - t_bias) / tc + CYCLE_TOL)
+    strobe_margin = math.floor((t_s1 - t_bias) / cycle + CYCLE_TOL)
 
+    # CODE AND SPAN
     code = sum(logic_level(t, rec[f"v({b})"], tstep, vdd_final, b) << i for i, b in enumerate(BITS))
     half = logic_level(t, rec["v(dh)"], tstep, vdd_final, "dh")
-    if t[-1] - tr < tstep:
-        raise MeasError(f"span window starts at {t[-1] - tr:.6g} s, before the step at {tstep:.6g} s")
-    span = window_mean(t, vout, t[-1], tr) - dark_final
+    if t[-1] - ripple < tstep:
+        raise MeasError(f"span window starts at {t[-1] - ripple:.6g} s, before the step at {tstep:.6g} s")
+    span = window_mean(t, vout, t[-1], ripple) - dark_final
 
     return [
         ("cal_cycles", int(cal_cycles)),

@@ -1,10 +1,4 @@
-"""Post script of the `psrr` bench: supply rejection from sine fits at the pins.
-
-Vectors: time, vdd (the IP's supply pin), vout, vpd (photodiode node). Each is fitted
-with offset + a*sin + b*cos at --freq over the last --periods whole periods.
-  psrr_db   = 20*log10(A_vdd / A_vout)
-  pd_follow = A_vpd / A_vdd
-"""
+"""Supply rejection of the psrr bench from sine fits at vdd, vout and the photodiode node."""
 
 import math
 import sys

@@ -1,12 +1,7 @@
-"""Read an ngspice raw file (binary or ascii) into named vectors, through spicelib.
-
-Names match case-insensitively, and `vout`, `v(vout)` name the same vector; ngspice
-writes a vector as v(NAME) or i(NAME) by its type (`settype` sets it), or bare when
-it has neither type. A request written as v(NAME) never takes i(NAME), and the
-reverse; a bare request takes either, and two candidates are an error. The post
-scripts ask for voltages as v(NAME), so the source current i(vdd) is never read as
-the node vdd, and for currents by the bare name.
-"""
+"""ngspice writes a vector as v(NAME) or i(NAME) by its type, or bare when it has none. Names match
+case-insensitively. A request for v(NAME) never takes i(NAME) and the reverse, and a bare name takes either
+but must be unique. The post scripts ask for voltages as v(NAME), so that a source current i(vdd) is never
+read as the node vdd."""
 
 import re
 from pathlib import Path
@@ -32,7 +27,7 @@ def split_name(name):
 
 
 def match_name(wanted, available):
-    """The one name in `available` that `wanted` means, else RawError."""
+    """The one name in `available` that `wanted` means."""
     exact = [a for a in available if a.strip().lower() == wanted.strip().lower()]
     if len(exact) == 1:
         return exact[0]
@@ -50,12 +45,7 @@ def match_name(wanted, available):
 
 
 def read_raw(path, names, min_points=2):
-    """Vectors `names` of the raw file at `path`, as {requested name: float64 array}.
-
-    Raises RawError for a missing, empty, truncated or garbled file, a file of more
-    than one plot, a missing or ambiguous vector, fewer than `min_points` points,
-    a complex vector, or a value that is not finite.
-    """
+    """{requested name: float64 array} of a raw file with exactly one plot of finite, real vectors."""
     path = Path(path)
     if not path.is_file():
         raise RawError(f"{path}: no such raw file")
@@ -95,7 +85,7 @@ def read_raw(path, names, min_points=2):
 
 
 def check_time(t):
-    """A time axis must not run backwards."""
+    """Refuse a time axis that runs backwards or spans no time."""
     if np.any(np.diff(t) < 0):
         raise RawError("time axis is not increasing")
     if not t[-1] > t[0]:

@@ -1,5 +1,3 @@
-"""The figures' equations on signals with known answers (meas/fit.py)."""
-
 import math
 
 import numpy as np
@@ -22,7 +20,7 @@ def uneven_time(t_stop, step, seed=1):
     return np.concatenate((t[t < t_stop], [t_stop]))
 
 
-# ---- best-fit line -------------------------------------------------------------------------
+# BEST-FIT LINE
 
 @pytest.mark.parametrize("slope", [15e3, -15e3])
 def test_straight_line_is_zero_percent(slope):
@@ -33,14 +31,12 @@ def test_straight_line_is_zero_percent(slope):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_parabola_bow(sign):
-    # y = c*u^2 on u = i/N, i = 0..N. By hand: mean(u) = 1/2, var(u) = (N+2)/(12N),
-    # cov(u, u^2) = (N+2)/(12N), so the best-fit slope is exactly 1 and the intercept
-    # (1-N)/(6N). The residual is (N-1)/(6N) at both ends and (N+2)/(12N) in the middle:
-    # max |dev| = c*(N-1)/(6N), full scale c*1, so 100*(N-1)/(6N) % = 15.8333 % for N = 20.
+    # For y = c*u^2 on u = i/N (i = 0..N) the best-fit slope is exactly c and the intercept c*(1-N)/(6N).
+    # The worst residual, c*(N-1)/(6N) at both ends, gives 100*(N-1)/(6N) % (15.8333 % for N = 20).
     n = 20
     u = np.arange(n + 1) / n
     assert linearity_pct_fs(u, sign * u**2) == pytest.approx(100 * (n - 1) / (6 * n), rel=1e-12)
-    # Scaled to the bench: vout = 0.2 + 15k*iph + 3 mV*(iph/20u)^2: 0.003*(19/120)/0.303
+    # scaled to the bench, vout = 0.2 + 15k*iph + 3 mV*(iph/20u)^2
     iph = u * 20e-6
     vout = 0.2 + 15e3 * iph + sign * 0.003 * u**2
     assert linearity_pct_fs(iph, vout) == pytest.approx(100 * 0.003 * (19 / 120) / (0.3 + sign * 0.003), rel=1e-9)
@@ -52,7 +48,7 @@ def test_bow_in_either_sweep_order():
 
 
 def test_worst_deviation_is_the_largest_wherever_it_lies():
-    # A single bump of 1 mV on a 300 mV line, early then late, and a smaller one elsewhere.
+    # a 1 mV bump on a 300 mV line, early then late, beside a smaller one
     x = np.linspace(0, 1, 101)
     for big, small in ((10, 80), (80, 10)):
         y = 0.3 * x
@@ -75,7 +71,7 @@ def test_line_refuses_bad_records():
         linearity_pct_fs([1, 1, 1], [0, 1, 2])            # sweep of zero width
 
 
-# ---- sine fit ------------------------------------------------------------------------------
+# SINE FIT
 
 @pytest.mark.parametrize("amp,phase", [(10e-3, 0.3), (0.1e-3, -2.0), (3e-3, math.pi / 2)])
 def test_sine_amplitude_and_phase(amp, phase):
@@ -96,8 +92,7 @@ def test_sine_ratio_in_db():
 
 
 def test_sine_with_slow_ramp():
-    # A ramp k*t over whole periods [t0, t0 + nT] projects onto sin and cos:
-    # (2/nT) * integral of k t sin(wt) dt = -2k cos(w t0)/w, and onto cos +2k sin(w t0)/w.
+    # Over whole periods from t0 a ramp k*t projects -2k cos(w t0)/w onto sin and +2k sin(w t0)/w onto cos.
     k, amp, phase, t_end = 20.0, 0.2e-3, -0.6, 56e-6
     t = uneven_time(t_end, 40e-9)
     y = 0.5 + k * t + amp * np.sin(W * t + phase)
@@ -109,8 +104,7 @@ def test_sine_with_slow_ramp():
 
 
 def test_sine_fit_takes_whole_periods_only():
-    # 5.5 periods with a harmonic and an offset: over 5 whole periods the harmonic is
-    # orthogonal and the amplitude exact; over all 5.5 periods it leaks in.
+    # The second harmonic is orthogonal over the 5 whole periods and leaks into a fit over all 5.5.
     t = uneven_time(55e-6, 40e-9)
     y = 0.3 + 1e-3 * np.sin(W * t + 0.2) + 2e-3 * np.sin(2 * W * t + 0.7)
     fit = sine_fit(t, y, F)
@@ -135,7 +129,7 @@ def test_sine_fit_refuses_short_or_sparse_records():
         sine_fit(np.linspace(0, 5 * T, 500), np.zeros(500), F, periods=0)
 
 
-# ---- window mean ---------------------------------------------------------------------------
+# WINDOW MEAN
 
 def test_window_mean_of_a_ramp_on_uneven_steps():
     t = uneven_time(10.0, 0.37)
@@ -144,12 +138,12 @@ def test_window_mean_of_a_ramp_on_uneven_steps():
 
 
 def test_window_mean_of_square_ripple_over_a_whole_period():
-    # 20 mV p-p square at 100 kHz with 10 ns edges on 1.2 V: the mean over any whole period is 1.2 V.
+    # 20 mV p-p square at 100 kHz with 10 ns edges on 1.2 V
     t, v = square(1.2, 10e-3, 100e-6)
     for t_end in (100e-6, 57.3e-6, 23e-6):
         assert window_mean(t, v, t_end, T) == pytest.approx(1.2, abs=1e-9)
     assert last_period_mean(t, v, T) == pytest.approx(1.2, abs=1e-9)
-    # half a period is not a whole one: it sees one level
+    # half a period sees one level
     assert window_mean(t, v, 100e-6, T / 2) == pytest.approx(1.19, abs=2e-5)
 
 
@@ -176,14 +170,14 @@ def square(mid, half_pp, t_stop, period=T, edge=10e-9):
     return t, np.interp(t, tc, vc)
 
 
-# ---- settling, crossings -------------------------------------------------------------------
+# SETTLING, CROSSINGS
 
 def test_settle_time_of_a_known_exponential():
-    # i = I (1 - exp(-(t - t0)/tau)) enters the 5% band at t0 + tau ln 20.
+    # I*(1 - exp(-(t - t0)/tau)) enters the 5% band at t0 + tau*ln(20)
     t = uneven_time(40e-6, 30e-9)
     i = np.where(t < 3e-6, 0.0, 25e-6 * (1 - np.exp(-(t - 3e-6) / 2e-6)))
     assert settle_time(t, i, 25e-6, 0.05 * 25e-6) == pytest.approx(3e-6 + 2e-6 * math.log(20), abs=2e-10)
-    # falling towards its end value, from above
+    # falling from above
     assert settle_time(t, 2 - i / 25e-6, 1.0, 0.05) == pytest.approx(3e-6 + 2e-6 * math.log(20), abs=2e-10)
 
 

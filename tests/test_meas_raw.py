@@ -1,5 +1,3 @@
-"""Reading raw files (meas/raw.py): real ngspice files from tests/cases/, synthetic ones, bad ones."""
-
 import sys
 from pathlib import Path
 

@@ -1,15 +1,13 @@
-"""Write a synthetic record as an ngspice binary raw file (real data, one plot).
-
-Format as ngspice writes it: a text header, `Binary:`, then each point's values as
-little-endian float64, the scale (time or sweep) first. The `Command:` line names this
-writer, so a synthetic file never passes for a simulator's output.
-"""
+"""The `Command:` line names this writer, so a synthetic file never passes for a simulator's output."""
 
 import numpy as np
 
 
 def write_raw(path, vectors, plotname="Transient Analysis", title="synthetic record"):
-    """vectors: {name: (type, array)}, the scale first; type 'time', 'voltage', 'current' or 'notype'."""
+    """Binary raw file of one real plot from {name: (type, array)}, the scale first.
+
+    The type is 'time', 'voltage', 'current' or 'notype'.
+    """
     names = list(vectors)
     data = np.column_stack([np.asarray(vectors[n][1], dtype="<f8") for n in names])
     header = [
