@@ -27,7 +27,7 @@ vclk clk 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 vrst rst_n 0 pwl(0 0 2.5u 0 2.501u {vdd})
 
 * PHOTOCURRENT
-* Dark until the search is done (about 54 us), then 20 uA from 70 us.
+* Dark until the search is done (about 60 us), then 20 uA from 70 us.
 vctl ctl 0 pwl(0 0 70u 0 70.1u 20)
 
 .save v(vddp) v(vout) v(vrefp) v(done) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dh) v(xtop.xbias.rb)

@@ -47,14 +47,15 @@ Xpre vdd vcn vbn vss sg13_lv_nmos w=2u l=0.5u ng=1
 * drain dependence adds under 0.01 %/% to the supply sensitivity.
 Xl1 vbn gp vdd vdd sg13_lv_pmos w=16u l=32u ng=2        ; 0.86 uA into the NMOS line
 Xbn vbn vbn vss vss sg13_lv_nmos w=4u l=40u ng=1        ; NMOS line diode, L matches I_fix
-Xl2 vbp vbn vss vss sg13_lv_nmos w=4u l=40u ng=1        ; NMOS leg into the PMOS line, no room for a cascode at ss
-Xbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=32u ng=1        ; PMOS line diode, the core's Mpb size
+Xl2 vbp vbn vss vss sg13_lv_nmos w=16u l=40u ng=4      ; NMOS leg into the PMOS line, 3.4 uA: it slews the core's PMOS gates
+Xbp vbp vbp vdd vdd sg13_lv_pmos w=32u l=32u ng=4       ; PMOS line diode, four of the core's Mpb at its density
 Xl3 vbd gp vdd vdd sg13_lv_pmos w=31.3u l=32u ng=4      ; 1.68 uA into the feedback-device diode
 Xbd vbd vbd vss vss sg13_lv_nmos w=32u l=12u ng=4       ; ~9x the density of Mcs: vbd = VGS(Mcs) + ~70 mV
 Xl4 vbcg gp vdd vdd sg13_lv_pmos w=8.45u l=16u ng=1     ; 0.91 uA into the common-gate line
 Xcg1 vbcg vbcg cg0 vss sg13_lv_nmos w=1u l=1u ng=1      ; replica of Mcg
 Xcg0 cg0 cg0 vss vss sg13_lv_nmos w=3u l=1u ng=1        ; ground-referenced diode
 Xl5 ibdac gp vdd vdd sg13_lv_pmos w=9.25u l=32u ng=1    ; 0.49 uA into the DAC's reference diode
+
 
 * DECOUPLING
 Xc1 vbcg vss cap_cmim w=20u l=20u

@@ -1,7 +1,7 @@
 // Power-up SAR search of the trim code that nulls the transresistor's dark level against vref.
 `timescale 1ns/1ps
 module tr_cal #(
-    parameter int W    = 20,  // cycles at code 32 (W >= 1), for bias start and a 10 us raw-offset window
+    parameter int W    = 26,  // cycles at code 32 (W >= 1): bias and DAC line start, then a 10 us raw-offset window
     parameter int SLOT = 5    // cycles per bit (SLOT >= 2), all but the last to settle
 ) (
     input  logic       clk,
