@@ -7,7 +7,7 @@ loop: return ratio of either feedback loop of the core, Tian's two-injection pro
 .csparam probe = {probe}
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/fixture.spice
-xbias vddp 0 0 vbp vbn vbcg vbd ibdac tr_bias
+xbias vddp 0 0 vbp vbn vbd ibdac tr_bias
 xcore vddp 0 iin vout vbp vbd y g4 amp cgate tr_core
 xdac vddp 0 iin d0 d1 d2 d3 d4 d5 dh ibdac tr_trimdac
 xcmp vddp 0 vout vrefp cmp_clk cmpp cmpn tr_comp

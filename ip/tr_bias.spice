@@ -1,4 +1,4 @@
-.subckt tr_bias vdd vss vsu vbp vbn vbcg vbd ibdac
+.subckt tr_bias vdd vss vsu vbp vbn vbd ibdac
 
 * BETA MULTIPLIER
 * I = n*UT*ln(8)/R, 2.6 uA a branch at tt. Xn2 and Xp1 are cascoded so that neither sees VDD, which is what
@@ -51,20 +51,14 @@ Xl2 vbp vbn vss vss sg13_lv_nmos w=16u l=40u ng=4      ; NMOS leg into the PMOS 
 Xbp vbp vbp vdd vdd sg13_lv_pmos w=32u l=32u ng=4       ; PMOS line diode, four of the core's Mpb at its density
 Xl3 vbd gp vdd vdd sg13_lv_pmos w=31.3u l=32u ng=4      ; 1.68 uA into the feedback-device diode
 Xbd vbd vbd vss vss sg13_lv_nmos w=32u l=12u ng=4       ; ~9x the density of Mcs: vbd = VGS(Mcs) + ~70 mV
-Xl4 vbcg gp vdd vdd sg13_lv_pmos w=8.45u l=16u ng=1     ; 0.91 uA into the common-gate line
-Xcg1 vbcg vbcg cg0 vss sg13_lv_nmos w=1u l=1u ng=1      ; replica of Mcg
-Xcg0 cg0 cg0 vss vss sg13_lv_nmos w=3u l=1u ng=1        ; ground-referenced diode
 Xl5 ibdac gp vdd vdd sg13_lv_pmos w=9.25u l=32u ng=1    ; 0.49 uA into the DAC's reference diode
 
-
 * DECOUPLING
-Xc1 vbcg vss cap_cmim w=20u l=20u
 Xc2f vbn vss cap_cmim w=20u l=20u
 
 * WIRE LOADS
 Xw1 vbp vss cparasitic c=5f
 Xw2 vbn vss cparasitic c=5f
-Xw3 vbcg vss cparasitic c=5f
-Xw4 vbd vss cparasitic c=5f
-Xw5 ibdac vss cparasitic c=5f
+Xw3 vbd vss cparasitic c=5f
+Xw4 ibdac vss cparasitic c=5f
 .ends tr_bias

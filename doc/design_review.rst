@@ -1,0 +1,197 @@
+Design review
+=============
+
+Every fault found in the reviews of the plan, of the first whole circuit and of the core-loop change, with the fix
+and the test or run that covers it. A row named in the last column is a sign-off row of
+``signoff/transresistor.toml`` (or of the drawn blocks' own configurations); its figures at every corner are in the
+README's results table, and what is still unmet stands in ``signoff/pending``. Severity: *serious* breaks a binding
+row or the technique, *moderate* costs margin or hides a fault, *minor* is style or bookkeeping.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1. A PMOS common gate in the input branch ties the input current to VDD (``psrr`` at every corner).
+     - serious
+     - The photodiode node is held at the low-impedance terminal of a ground-referenced device, and since D1 by
+       the node regulator itself.
+     - Rows ``psrr`` and ``pd_follow``.
+   * - R2. The input-branch stack does not fit at 1.08 V, ss, 0 °C; the DAC's current droops with the photocurrent.
+     - serious
+     - Stack budgeted in ``doc/notes/core-loop.md`` (margins beyond VDsat at 20 uA, code 63, ss and ff at 1.08 V);
+       the held node removes the droop and the DAC's cascode (C4).
+     - Row ``dac_droop``; crossings in ``doc/notes/crossings.md``.
+   * - R3. A fixed vref against a dark level that moves beyond the trim range.
+     - serious
+     - No threshold in V_0 (the follower has the pair's type, length and finger width). I_fix and ILSB still come
+       from the beta multiplier; the replica derivation of the plan was not built because the rows hold without it.
+     - Rows ``dark_mid`` and ``trim_margin``.
+   * - R4. The offset budget exceeds ±10 mV, and the half-LSB cell had no port.
+     - serious
+     - Half-LSB cell on ``dh`` and ``half``; comparator sigma budgeted at 1.7 mV; LSB at most 2.5 mV.
+     - Rows ``offset_cal``, ``comp_offset``, ``lsb``.
+   * - R5. ``cal_cycles`` read the logic's fixed schedule.
+     - moderate
+     - Counted to the later of ``done`` and vout settled within ±1 mV; the first strobe's distance from the bias's
+       settling is printed.
+     - Rows ``cal_cycles`` and ``strobe_margin``.
+   * - R6. ``bias_startup`` passed when the bias never started.
+     - serious
+     - The bench prints the end current and the start-up branch's end current.
+     - Rows ``bias_startup``, ``ibias_end``, ``startup_end``; fault ``startup_cut`` must fail ``ibias_end``.
+   * - R7. The search visits states that no bench checks; its slots were too short.
+     - serious
+     - I_fix keeps the dark states alive; slots from the measured dark settling.
+     - Rows ``bandwidth_dark``, ``phase_margin_dark``, ``slot_settle``, ``cal_cycles``.
+   * - R8. CI time could pass the 30-minute aim.
+     - moderate
+     - Whole-circuit runs at 90 us simulated with only the needed nodes saved; faults on short benches.
+     - CI wall time printed by ``.ci/run``.
+   * - R9. Short benches held code 32 only.
+     - moderate
+     - ``{code}`` is a deck parameter set through kit buffers.
+     - Rows of R3, R7 and case 2 below.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1. A triode at tens of mV, a 200 mV output and no threshold in V_0 cannot all hold at once.
+     - serious
+     - One topology: constant ~70 mV triode VDS held by the feedback device, the pair's gate taken to vout by a
+       follower of the pair's type and length. The across-the-triode option was not built.
+     - Rows ``dark_mid``, ``linearity``, ``function``.
+   * - 2. Linearity is judged at code 32, but calibrated parts work anywhere from code 3 to 60.
+     - serious
+     - Own rows at codes 3 and 60 with the locked limits.
+     - Rows ``linearity_codes``, ``psrr_codes``, ``noise_codes``, ``phase_margin_codes``.
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1. The only loop lay in the output branch; the node was held open-loop (Rin 2-5 kOhm) and fell with the
+       photocurrent.
+     - serious
+     - Regulated common gate: ``Xma`` senses the node and drives ``Xmcg``'s gate (``doc/notes/core-loop.md``).
+     - Rows ``rin``, ``node_margin``, ``node_margin_dark``, ``node_margin_codes``; ``phase_margin`` stays on the
+       transfer loop.
+   * - D2. ``compos`` drove ``inp`` unlike the circuit, so ``comp_offset`` and the kick measured another circuit.
+     - serious
+     - ``compos`` drives ``inp`` from a copy of the core's follower and sink with the ADC load; the comparator
+       isolates each gate of its pair behind 39 kOhm with 6 pF, so both see like sources; its reset leaves no
+       supply-coupled charge; the bench's step control was mended at its cause (``doc/notes/comparator.md``).
+     - Rows ``comp_kick`` (differential kick at the decision, every sample), ``comp_trip`` (mean trip point) and
+       ``comp_offset`` (its sigma), ten samples at each corner, every sample with a value.
+   * - D3. ``phase_margin_dark`` at code 0 was not a phase margin (T's phase rose past 180°).
+     - serious
+     - Explained: a right-half-plane pole of the circuit as opened, from the follower's negative input conductance
+       on the high-resistance loop node (``doc/notes/loop-phase-wrap.md``). The follower's gate is now on the far
+       side of the cut and the pair stays in triode in the dark.
+     - Row ``phase_margin_dark``; closed-loop step rows ``step_overshoot`` and ``step_settle``.
+   * - D4. Dark settling missed its slot at slow, low supply and hot.
+     - serious
+     - Faster dark states (I_fix on its own line, the follower's sink on its own diode).
+     - Rows ``slot_settle`` and ``slot_settle_hot`` (ss at 85 °C).
+   * - D5. The bias tracked VDD (0.5 %/%), and the start-up branch stayed on at fast and cold.
+     - serious
+     - Cascoded beta multiplier and a weaker, longer pull-up (``doc/notes/bias-supply.md``).
+     - Rows ``bias_supply_sens`` and ``startup_end``; crossings.
+   * - D6. The DAC's current drooped at ff and hot beyond its row; ``linearity_codes`` and ``comp_offset`` were
+       open.
+     - serious
+     - The held node (D1) and the DAC without its cascode; the comparator's latch at twice the area, its
+       mismatch share fitted per sample (``doc/notes/comparator.md``).
+     - Rows ``dac_droop``, ``linearity_codes``, ``comp_offset``; crossings (``doc/notes/crossings.md``).
+
+Review of the core-loop change
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1. A loop that returns current through the mirror cannot reach the Rin budget while the pair sets the
+       transfer (Rt/Rin = gm_cg·Rt_fwd, about 2.6).
+     - serious
+     - Not taken: the node voltage is sensed by a gain stage, which divides Rin by its own gain.
+     - Row ``rin``; ``linearity`` and ``function`` unchanged.
+   * - C2. With 10 pF at the node and a crossing that moves 4.7× between states, no node that follows the pair's
+       current can hold the dominant pole.
+     - serious
+     - ``Xcc`` (3 pF) on ``amp``, whose resistance is set by a fixed 0.45 uA.
+     - Rows ``node_margin``, ``node_margin_dark``, ``node_margin_codes``.
+   * - C3. The new loop's noise, with no room left at code 60.
+     - moderate
+     - The regulator reaches the input only through the node's conductance; I_fix kept saturated for that.
+     - Rows ``noise`` and ``noise_codes``.
+   * - C4. The input stack at ss, 1.08 V, 85 °C with the node held still.
+     - serious
+     - The DAC without its cascode; a wide input device; I_fix at W/L 6.
+     - Rows ``dac_droop``, ``linearity_codes``; margins in ``doc/notes/core-loop.md``; crossings.
+   * - C5. Supply paths of the new loop.
+     - serious
+     - The loop holds the node's voltage, not only the input device's current.
+     - Rows ``psrr`` and ``pd_follow``.
+
+Lesser points
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The review table was a Markdown file under ``docs/``.
+     - minor
+     - This file; documents under ``doc/``.
+     - Read.
+   * - Files opened with port and timing summaries and long comments.
+     - minor
+     - Headers removed, capital section comments, short labels; ports in tables in the README.
+     - Behaviour kept: every bench's figures compared before and after at tt.
+   * - Comments no longer matched the operating point (Rt, Ib, the follower's current, the start-up end current,
+       the DAC's gate line).
+     - minor
+     - Rewritten with the blocks.
+     - Read against the operating points of the runs named in the notes.
+   * - ``Mcg`` kept only 46 mV beyond VDsat at ss, code 60, 20 uA.
+     - moderate
+     - Wide input device under the regulator: 60 mV at ss, 1.08 V, 0 °C, code 63, 20 uA.
+     - ``doc/notes/core-loop.md``.
+   * - Every strobe fell 1 us after a ripple edge, so one ripple phase only was tested.
+     - moderate
+     - Own row with the ripple shifted by half a period.
+     - Row ``offset_cal_ripple`` (tt, the same ten samples).
+   * - ``tr_trimdac``'s 63 cells read like a script's output without one.
+     - minor
+     - ``ip/tr_trimdac_gen.py`` types them; the netlist says so.
+     - Read.

@@ -1,5 +1,7 @@
 # Bias start-up: little margin at ss against more gate area on the bias lines
 
+This note is about the first bias; the bias as built is in `doc/notes/bias-supply.md`.
+
 **Seen.** In the noise attempts (`doc/notes/noise-codes.md`), `biasstart` at ss_1p08V_0C took 39 us (1 us ramp)
 and 45 us (100 us ramp) to come within 5% of its end current, against the limit of 10 us, when either
 - the PMOS leg Xl3 on the line gp went from W8/L32 to W16/L64 (with Xl5 and Xbd larger too), or

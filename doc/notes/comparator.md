@@ -1,50 +1,137 @@
-# Comparator (tr_comp): first cut
+# Comparator (tr_comp)
 
-Schematic simulations of `ip/tr_comp.spice` in the bench `bench/compos.spice` (slow ramp on inp through 1 kohm
-with 2 pF, vref 0.2 V through 1 kohm with 2 pF, strobe 1 MHz through a kit buffer, kit buffers on the outputs).
+The comparator is a current-starved PMOS-input StrongARM latch with an SR latch behind it. A long tail device
+limits the tail to about 2.5 uA, so the pair integrates in weak inversion and the latch mismatch divides by its
+gain. Each gate of the pair sits behind 39 kohm of rhigh with a 6 pF cap_cmim of its own, and the comparator
+carries 2 pF of local supply decoupling. The tail is not stopped after the decision, so the winning StrongARM
+node rises to `vdd` and the latch draws no current once it has settled.
 
-## Measured (schematic)
+## Bench
 
-| corner | offset_mv | sigma, 10 samples | tdec_ns | kick_mv | kick_dec_mv | idle_ua |
-|---|---|---|---|---|---|---|
-| tt_1p20V_27C | -0.05 | 0.97 mV (mean +0.53) | 65 | 2.19 | 0.83 | 0.009 |
-| ss_1p08V_0C | -0.05 | not run | 82 | 1.95 | 1.25 | 0.001 |
-| ff_1p32V_85C | -0.05 | not run | 90 | 3.13 | 0.80 | 0.10 |
+`compos` drives `inp` from a copy of the core's output stage: the follower (W30/L8, ng 6) and its 2 uA sink
+(W8/L40) on a private diode line fed from `vbp` of the bias block, with the 2 pF ADC load and 10 fF of wire. The
+follower's gate is fed from a slow ramp through 50 kohm with 1.3 pF of cap_cmim beside the follower's own gate.
+This matches the core's y node in the dark at code 32, taken from an AC current injected at y in the `tr_top`
+wiring:
 
-At the extremes of the reference range, ss with vref 0.4 V decided in 102 ns and ff with vref 0.1 V in 99 ns.
-`tdec_ns` is taken at the least overdrive of the ramp (below 0.1 mV), so a 0.5 mV overdrive decides sooner.
-`kick_mv` is the largest excursion of the reference pin over the whole strobe; its peak is at the reset
-(falling) edge, 0.5 us away from any decision, and decays with the pin's 2 ns time constant.
-`kick_dec_mv` is the excursion between the strobe edge and the decision; it is common to both pins.
+| corner | core, at 1 kHz | core, -3 dB | bench copy, at 1 kHz | bench copy, -3 dB |
+|---|---|---|---|---|
+| tt_1p20V_27C | 50.2 kohm | 1.75 MHz | 50.0 kohm | 1.83 MHz |
+| ss_1p08V_0C | 55.8 kohm | 1.59 MHz | 50.0 kohm | 1.74 MHz |
+| ff_1p32V_85C | 50.2 kohm | 1.72 MHz | 50.0 kohm | 1.90 MHz |
 
-## Design failures
+The control block sets the gate level so that `vout` crosses `vref` in the middle of the ramp, which moves `vout`
+by 14-16 mV over 120 strobes at 1 MHz (about 0.12 mV a strobe). The reference pin is the shared bench reference
+(1 kohm, 2 pF).
 
-1. **Offset sigma about 5 mV (first cut, strong-inversion StrongARM).** Cause: a minimum-length tail
-   switch put ~100 uA into the pair, which ran in strong inversion with little gain before the latch fired,
-   so the 1 um^2 NMOS latch devices (5.5 mV sigma per pair) reached the input almost undivided; four of ten
-   samples fell outside the +-6 mV ramp. Fix: a long tail device (~2.5 uA), so the pair integrates in weak
-   inversion (gm/I ~ 25 /V), and 2 um^2 NMOS latch devices: sigma 0.97 mV.
-2. **27 mV kickback on the pins (first cut).** Cause: the pair turned fully on at every strobe (tail and
-   drains to vdd) and the minimum reset switches took its channel charge off in under a nanosecond, faster
-   than the 1 kohm / 2 pF source can absorb. Fix: current-limited tail; a stop (`done`, a NAND of the latch's
-   set inputs) that turns the tail off once the SR latch is set, so the pair stays in weak inversion; reset
-   stacks with a long NMOS (gate at vdd) above a minimum switch. 2.2 mV peak at tt, 0.8 mV before the decision.
-3. **Long reset devices gated by the clock pulled dp/dn to -0.5 V.** Cause: their channel charge (0.15u/8u)
-   dumped into dp/dn at each edge. Fix: the long device's gate at vdd and the clock on a minimum switch below it.
-4. **Offset depended on the time step; one sample stopped with 'timestep too small'.** Cause: a 5 ns maximum
-   step through the slow integration; one sample read 0.35 mV at 10 ns and 1.35 mV at 2 ns and at 1 ns.
-   Fix: the bench's transient at most 2 ns a step.
+| figure | meaning |
+|---|---|
+| `offset_mv` | in-circuit trip point, `vout - vref` at the pins just before the strobe, midway between the last low and the first high decision |
+| `tdec_ns` | strobe edge to `outp` at that least-overdrive decision |
+| `kick_inp_mv`, `kick_inn_mv` | move of each pin from the strobe edge to the decision (StrongARM outputs parted by a tenth of the supply) |
+| `kick_pins_mv` | their difference |
+| `kick_diff_mv` | the same difference at the pair's gates, behind the isolation, which is what shifts the decision |
+| `xwin_v` | the winning StrongARM node 480 ns after that strobe edge, just before the reset |
+| `idle_ua` | comparator supply current with the clock stopped low (transient) |
+
+## Failing cases and causes
+
+**Kick on the follower.** With the follower on `inp`, the first cut kicked `vout` by about 4 mV at the decision and
+`vref` by 0.25 mV (tt, no mismatch), and its trip point sat at -1.33 mV against -0.05 mV with 1 kohm on both pins.
+The pair moves the charge while it integrates. The tail jumps from its floating level (0.40 V) to 0.60 V at the
+edge, and the drains rise from 0 to the tail level, where the pair ends in triode with about 40 fF from drain to
+gate. The reference pin sheds that charge in 2 ns, but the follower (about 24 kohm with 2 pF) holds it for some
+50 ns, past the decision, so the common-mode kick became a differential one.
+
+**Supply-coupled reset charge.** The first cut hung its reset on long NMOS devices with their gates at `vdd`, and
+their channel charge (about 17 fC each) was released into the integrating nodes as those rose. That charge follows
+the supply, so with mismatch the trip point moved with what the supply did at the edge (ss sample 3 went from
+-1.05 mV to +3.45 mV with a trial 0.6 pF on the bench's vdd).
+
+**'timestep too small' in compos.** With the isolation in place, tt samples 1 and 3, ss samples 4 to 8 and 10 and
+ff sample 1 stopped 14-35 ns after a strobe edge. We read the last time points of ss sample 4 and tt sample 1. The
+step sat at its 2 ns limit while the StrongARM outputs were already parting (xp 0.19 to 0.28 V in one step), and
+after the stop every node voltage and every capacitor current in the circuit read NaN. The node named in the
+message is only the first in netlist order, and no single device is to blame. The same samples still stopped with
+an ideal resistor in place of the rhigh (3 of 5 ss samples) and with the tail stop disabled (3 of 5), and any small
+change to a deck only moved the stop to another strobe. The cause is the time-step control. The latch's own nodes hold a few fC, below
+the default charge tolerance of 10 fC, so their truncation error never limits the step. The simulator steps
+across the start of the regeneration, a Newton iterate overflows to NaN and the run cannot recover from it.
+
+**Differential kick at ff.** With 2 pF at each gate and the new follower copy on `inp`, the kick at the gates
+reached 0.44-0.64 mV at ff_1p32V_85C (8 of 10 samples above 0.5 mV), where the decision takes about 60 ns. The
+pair's charge raises both gates by about 6.5 mV before the decision, and in 60 ns a part of it leaks back through
+the two unequal pin sources (49 kohm plus 17-25 kohm of follower against 49 kohm plus 1 kohm), which makes the
+common-mode kick a differential one.
+
+**Thin output margin.** A stop (`done`, a NAND of the set inputs) used to turn the tail off once a set input fell.
+That feedback parks the winning node where the stop just turns off, which is the output inverter's own threshold
+(0.65-0.70 V against about 0.7 V), and the SR latch then sees a set input at mid-rail.
+
+## Fixes
+
+- The input isolation gives the pair like sources on both sides. The series resistance dominates both source
+  impedances and the local cap takes the charge, so both gates see nearly the same kick with nearly the same decay.
+  The caps went from 2 to 4 pF (ff sample 7 from 0.64 to 0.40 mV) and then to 6 pF with 39 kohm (below), which
+  keeps the time constant at 240 ns, short against the 1 us strobe period and the 5 us slot.
+- The reset uses minimum NMOS switches only, so no supply-coupled channel charge is left.
+- Local decoupling (2 pF) holds the comparator's rail through the strobe edges.
+- `compos` sets `chgtol=1e-16` and `trtol=1` in the deck, so the truncation error of the latch's nodes limits
+  the step through the regeneration. `trtol=1` alone still stopped 2 of 10 ss samples (5 and 9), and `chgtol`
+  at 1e-16 or 1e-17 ran every sample we tried. A sample now takes about 3 minutes against 1-1.5 minutes before.
+- The stop is removed. After the decision the winning node rises to `vdd` through the tail and the losing node is
+  held at `vss`, with no path left between the rails. The larger common-mode charge that the fully turned-on pair
+  moves after the decision lands on the isolation caps and has decayed before the next strobe, as the trip points
+  below show.
+
+## Offset at ff and the latch's share
+
+With the follower on `inp`, `comp_offset` read 1.45 mV at tt, 1.28 at ss and 1.83 mV at ff_1p32V_85C (sigma of
+the ten fixed-seed samples, against 1.7), while the pair alone gives 0.9 mV (2.2 mV um over 12 um^2, twice). We
+read each sample's threshold shifts from the expanded netlist (`listing expand` on the sample's own deck) and
+fitted the ten trip points at ff against the shifts of the pair, the latch halves and the reset switches:
+
+| device pair | coefficient, mV per mV of VT difference | sigma of the VT difference | share |
+|---|---|---|---|
+| pair Xm1/Xm2 | 0.84 | 0.9 mV | 0.75 mV |
+| latch PMOS Xm3/Xm4, 1 um^2 | 0.31 | 3.1 mV | 0.96 mV |
+| latch NMOS Xm5/Xm6, 2 um^2 | 0.23 | 3.9 mV | 0.90 mV |
+| reset switches Xs1/Xs2 (dp, dn), 0.02 um^2 | 0.011 | 40 mV | 0.44 mV |
+
+The pair's gain to the latch is only 3-4 at ff: the drains reach the latch PMOS threshold within a few ns of the
+edge, at 85 C where that threshold is lowest. The ten residuals fell from 1.15 mV (pair alone) to 0.10 mV with
+all four terms.
+
+Attempts, each at ff_1p32V_85C with the same ten samples (`signoff sim signoff/transresistor.toml compos
+--corner ff_1p32V_85C --samples 10`):
+
+| attempt | change | comp_offset (sigma) | comp_kick (largest) | tdec_ns | kept |
+|---|---|---|---|---|---|
+| 0 | as above (latch W2/L0.5 and W4/L0.5, 49 kohm, 4 pF) | 1.83 mV | 0.44 mV | 59-66 | no |
+| 1 | latch at four times the area (W and L doubled) | 1.75 mV | 0.60 mV | 95-107 | no: the latch's fitted coefficients rose to 0.40 and 0.58 and the decision slowed |
+| 2 | latch at twice the area, W only | 1.674 mV | 0.57 mV | 71-77 | latch kept; the slower decision let more kick leak |
+| 3 | 2, with 39 kohm and 6 pF at each gate | 1.677 mV | 0.36 mV | 71-76 | yes |
+
+The offset is met at ff with little to spare; the next lever is the reset switches (larger devices mismatch less
+but inject more charge) or a longer integration before the latch engages.
+
+## Results
+
+Schematic, `signoff sim signoff/transresistor.toml compos --corner C --samples 10 -j 8`, on 2026-12-25, the
+design of attempt 3. Every sample gave a value at every corner.
+
+| corner | samples with a value | trip point, range | mean | sigma | kick_diff_mv | kick_pins_mv | tdec_ns | xwin_v | idle_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_1p08V_0C | 10 of 10 | -1.95 to 1.86 mV | -0.03 mV | 1.23 mV | 0.04-0.09 | 0.24-0.35 | 44-53 | 1.078-1.078 | 0.000-0.000 |
+| tt_1p20V_27C | 10 of 10 | -1.90 to 2.36 mV | 0.33 mV | 1.33 mV | 0.13-0.18 | 0.23-0.34 | 41-49 | 1.197-1.198 | 0.000-0.000 |
+| ff_1p32V_85C | 10 of 10 | -1.81 to 3.97 mV | 1.07 mV | 1.68 mV | 0.21-0.36 | 0.24-0.34 | 71-76 | 1.295-1.296 | 0.018-0.023 |
+
+Rows: `comp_offset` (sigma at most 1.7 mV), `comp_trip` (mean within ±1.7 mV) and `comp_kick` (every sample at
+most 0.5 mV) are met at all three corners. The crossings are in `doc/notes/crossings.md`.
 
 ## Open
 
-- The reset-edge kick (2-3 mV peak) is above the 0.5 mV target if that target means the whole strobe.
-- During the high phase, after the decision, the output inverter on the winning node passes ~1 uA (x rests
-  near 0.7 V once the tail stops). Idle with the clock stopped low is leakage only.
-- Mismatch run at tt only; no layout.
-- Numerical and supply sensitivity (sign-off run and `signoff sim ... compos --samples N`, 2026-12-25): at 2 ns a
-  step, ss sample 4 stops with 'timestep too small' (node vdd) at the reset edge of 48.5 us; at 1 ns that sample
-  runs (ss sigma 0.88 mV over 10), but tt sample 3 (at 2.06 us) and ff sample 10 (at 67 us) stop instead. With a
-  0.6 pF cap_cmim added on the bench's vdd node (a trial, not kept), ss samples 1-4 all ran but sample 3's offset
-  moved from -1.05 to +3.45 mV and the sigma of the four rose to 1.94 mV: the measured trip point depends on what
-  the comparator's own supply does at the decision, or on the history of earlier decisions. Neither is explained
-  yet; `comp_offset` stays on the pending list.
+- The frontend bench runs the comparator with the configuration's own options (gear, reltol 1e-4) and not with
+  `trtol=1`, so it can meet the same stop.
+- The bench copy's source resistance is the tt value (50 kohm). The core's y node is 56 kohm at ss.
+- `comp_offset` holds at ff with 0.02 mV to spare on ten samples.

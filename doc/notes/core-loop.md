@@ -52,7 +52,8 @@ operating point at 20 uA, code 63 (a scratch deck on the same netlists, not kept
 
 The mirror, pair, follower and the loads of the feedback branch are larger than in the first core (areas in the
 netlist comments): with the pair at L 8 and the follower beside it, the drain-path and follower flicker noise fell
-enough that the locked noise row reads 13.9-14.2 pA/rtHz and the codes row 19.4 at worst. I_fix now comes from a
+enough for the locked noise row (13.9-14.2 pA/rtHz and 19.4 at code 60 in the run named above; the current
+figures, with the pair and follower on 5 um fingers, are in the README's results table). I_fix now comes from a
 leg and diode of its own (`Xmpf`, `Xmfd`), and the follower's sink from another (`Xmps`, `Xmsd`). The sink sits in
 triode at the lowest dark codes, where vout is below 0.1 V, and its gate-drain capacitance kicked the shared vbn
 line on every code step; vbn feeds the vbp leg in the bias, so I_fix and Ib then recovered with a 3 us tail and

@@ -16,3 +16,8 @@ codes the output branch carries about 4 uA in the dark; the operating point at c
 shows the triode pair with gds 16 uS against gm 26 uS, i.e. out of triode, so the low end of the transfer bends.
 Code 3 at ss was not probed. Fix: not made; a larger I_fix or a smaller triode W/L moves the dark state back into
 triode, at the cost of the dark level and Rt, which the dark_mid and lsb rows hold.
+
+**Outcome.** Both rows are met since the core holds the photodiode node with a regulated common gate and the DAC
+lost its cascode (`doc/notes/core-loop.md`, `doc/notes/trimdac-steering.md`): `dac_droop` 0.02-0.03 LSB and
+`linearity_codes` at most 1.4 % FS at the three corners (`signoff sim signoff/transresistor.toml dc`, 2026-12-25,
+extracted core and DAC).

@@ -31,3 +31,8 @@ All three were undone; the design stands as before them. The row stays on the pe
 larger Vd with a smaller triode W/L (Rt kept) lowers the I/Vd gain of the largest group. The DAC's reference noise
 can only fall with its area or with a larger reference current. Gate area on the bias's PMOS line gp or on the
 beta multiplier's NMOS pair slows the start-up at ss (see `doc/notes/bias-startup-margin.md`).
+
+**Outcome.** With the regulated-common-gate core (larger mirror, triode pair at L 8, follower and feedback-branch
+loads of larger area, `doc/notes/core-loop.md`) the row is met without a fourth attempt at the noise itself:
+19.0 pA/rtHz at ff_1p32V_85C, code 60, 17.8 at ss and 18.2 at tt (`signoff sim signoff/transresistor.toml noise`,
+2026-12-25, schematic).

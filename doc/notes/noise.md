@@ -12,3 +12,5 @@ schematic, tt_1p20V_27C: 62.7 pA/rtHz against the limit of 20.
 **Fix.** Areas: long, wide legs in the bias (L 32..40), `cap_cmim` filters on `vbcg` and `vbn`, `Mcs` W 80 / L 6 ng 8,
 mirror W 96 / L 6 ng 8, and the DAC's reference diode made of 12 strings (x8 area). After the fix: 17.2 pA/rtHz
 at tt (schematic, `signoff sim ... noise`).
+
+The `vbcg` line and its filter have since left the bias: the node regulator drives the input device's gate.

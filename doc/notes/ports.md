@@ -1,8 +1,11 @@
 # Port changes against the plan's block ports
 
-- `tr_core` has two more ports, `y` (the loop node: the feedback device's drain, which drives the triode gate and the follower) and `g4` (the triode
-  pair's gate). `tr_top` ties them together; the `loop` bench opens the loop there with a Tian probe
-  (a voltage and a current injection at the same cut) so the phase margin is read on the closed circuit's own
-  operating point.
-- `tr_bias` has a port `vsu` for the start-up branch's sense source. `tr_top` ties it to `vss`; the `biasstart`
-  bench puts an ammeter in it to read the start-up branch's end current (design review R6).
+- `tr_core` has four more ports than the plan: `y` (the loop node as the feedback device drives it), `g4` (the
+  gates of the triode pair and the follower), `amp` (the node regulator's output) and `cgate` (the input device's
+  gate). `tr_top` ties `y` to `g4` and `amp` to `cgate`; the `loop` bench opens either pair with a Tian probe, so
+  each margin is read on the closed circuit's own operating point. The core no longer takes `vbn` or `vbcg`: I_fix
+  and the follower's sink come from legs and diodes of their own on `vbp`. `tr_bias` no longer has `vbcg`: its
+  leg and replica diode left with their last consumer.
+- `tr_bias` has a port `vsu` for the start-up branch's return. `tr_top` ties it to `vss`; the `biasstart` bench
+  puts an ammeter in it to read the start-up branch's end current.
+- The port tables are in the README.

@@ -1,5 +1,7 @@
 # tr_trimdac: first cut (schematic)
 
+This is the cascoded first cut; the DAC as built is in `doc/notes/trimdac-steering.md`.
+
 Unit cell: series switch (0.3u/0.13u), cascode (4u/4u), source device (4u/8u), 125 nA, weak inversion.
 Bit k repeats the unit 2^k times; the half cell has two source devices in series. Reference diode: 12 strings
 of 3 units (W/L of 4 units) under a 4-unit cascode, fed 500 nA at `ibdac`. Cascode bias: 1 uA into a
