@@ -28,9 +28,14 @@ build/tr_cal.vvp: rtl/tr_cal.sv
 test: $(VENV)/ok
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# The configurations run side by side (each in its own build/signoff/NAME), then their outputs print in order.
 signoff: build
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
-	@echo "== signoff/pending"; cat signoff/pending
+	@mkdir -p build/signoff-logs; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  (signoff run $$c > build/signoff-logs/$$n.log 2>&1; echo $$? > build/signoff-logs/$$n.rc) & done; wait; \
+	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-logs/$$n.log; \
+	  [ "$$(cat build/signoff-logs/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
 sim: build
 	signoff sim signoff/transresistor.toml $(BENCH) --corner $(CORNER)

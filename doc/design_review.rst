@@ -121,8 +121,9 @@ Review of the first whole circuit
    * - D6. The DAC's current drooped at ff and hot beyond its row; ``linearity_codes`` and ``comp_offset`` were
        open.
      - serious
-     - The held node (D1) and the DAC without its cascode; the comparator's latch at twice the area, its
-       mismatch share fitted per sample (``doc/notes/comparator.md``).
+     - The held node (D1) and the DAC without its cascode; the comparator's latch at twice the area and its
+       reset switches at four times, from a per-sample fit of its offset to each device's threshold shift
+       (``doc/notes/comparator.md``).
      - Rows ``dac_droop``, ``linearity_codes``, ``comp_offset``; crossings (``doc/notes/crossings.md``).
 
 Review of the core-loop change

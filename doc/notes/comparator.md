@@ -21,8 +21,10 @@ wiring:
 | ff_1p32V_85C | 50.2 kohm | 1.72 MHz | 50.0 kohm | 1.90 MHz |
 
 The control block sets the gate level so that `vout` crosses `vref` in the middle of the ramp, which moves `vout`
-by 14-16 mV over 120 strobes at 1 MHz (about 0.12 mV a strobe). The reference pin is the shared bench reference
-(1 kohm, 2 pF).
+by about 12.5 mV over 70 strobes at 1 MHz (about 0.18 mV a strobe; the trip point is the midpoint, within
+0.09 mV). The ramp first took 120 strobes at 0.12 mV; the shorter one halves the bench's time, which made half
+of the whole sign-off's simulation time, and moved each trip point by at most 0.12 mV. The reference pin is the
+shared bench reference (1 kohm, 2 pF).
 
 | figure | meaning |
 |---|---|
@@ -103,7 +105,7 @@ edge, at 85 C where that threshold is lowest. The ten residuals fell from 1.15 m
 all four terms.
 
 Attempts, each at ff_1p32V_85C with the same ten samples (`signoff sim signoff/transresistor.toml compos
---corner ff_1p32V_85C --samples 10`):
+--corner ff_1p32V_85C --samples 10`; 0 to 3 on the 120-strobe ramp, the rest on the 70-strobe ramp):
 
 | attempt | change | comp_offset (sigma) | comp_kick (largest) | tdec_ns | kept |
 |---|---|---|---|---|---|
@@ -111,20 +113,23 @@ Attempts, each at ff_1p32V_85C with the same ten samples (`signoff sim signoff/t
 | 1 | latch at four times the area (W and L doubled) | 1.75 mV | 0.60 mV | 95-107 | no: the latch's fitted coefficients rose to 0.40 and 0.58 and the decision slowed |
 | 2 | latch at twice the area, W only | 1.674 mV | 0.57 mV | 71-77 | latch kept; the slower decision let more kick leak |
 | 3 | 2, with 39 kohm and 6 pF at each gate | 1.677 mV | 0.36 mV | 71-76 | yes |
+| - | 3 on the 70-strobe ramp (the bench, not the design) | 1.710 mV | 0.37 mV | 71-76 | the bench kept |
+| 4 | 3, reset switches at L 0.5 (four times the area) | 1.465 mV | 0.35 mV | 71-77 | yes |
+| - | 3, NMOS latch back at W4 (tried beside 4) | 1.755 mV | 0.32 mV | 63-66 | no |
 
-The offset is met at ff with little to spare; the next lever is the reset switches (larger devices mismatch less
-but inject more charge) or a longer integration before the latch engages.
+Attempt 3 met the row with 0.02 mV to spare, and the shorter ramp alone read it 0.01 mV over: the design sat on
+the limit. Attempt 4 takes the reset switches' share (fourth line of the fit) down and leaves the row a margin.
 
 ## Results
 
 Schematic, `signoff sim signoff/transresistor.toml compos --corner C --samples 10 -j 8`, on 2026-12-25, the
-design of attempt 3. Every sample gave a value at every corner.
+design of attempt 4 on the 70-strobe ramp. Every sample gave a value at every corner.
 
 | corner | samples with a value | trip point, range | mean | sigma | kick_diff_mv | kick_pins_mv | tdec_ns | xwin_v | idle_ua |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_1p08V_0C | 10 of 10 | -1.95 to 1.86 mV | -0.03 mV | 1.23 mV | 0.04-0.09 | 0.24-0.35 | 44-53 | 1.078-1.078 | 0.000-0.000 |
-| tt_1p20V_27C | 10 of 10 | -1.90 to 2.36 mV | 0.33 mV | 1.33 mV | 0.13-0.18 | 0.23-0.34 | 41-49 | 1.197-1.198 | 0.000-0.000 |
-| ff_1p32V_85C | 10 of 10 | -1.81 to 3.97 mV | 1.07 mV | 1.68 mV | 0.21-0.36 | 0.24-0.34 | 71-76 | 1.295-1.296 | 0.018-0.023 |
+| ss_1p08V_0C | 10 of 10 | -1.77 to 1.78 mV | -0.02 mV | 1.15 mV | 0.04-0.08 | 0.24-0.29 | 43-47 | 1.078-1.078 | 0.000-0.000 |
+| tt_1p20V_27C | 10 of 10 | -1.70 to 2.27 mV | 0.34 mV | 1.24 mV | 0.13-0.18 | 0.22-0.28 | 41-46 | 1.197-1.198 | 0.001-0.001 |
+| ff_1p32V_85C | 10 of 10 | -1.39 to 3.53 mV | 1.02 mV | 1.47 mV | 0.29-0.35 | 0.25-0.32 | 71-77 | 1.292-1.294 | 0.021-0.025 |
 
 Rows: `comp_offset` (sigma at most 1.7 mV), `comp_trip` (mean within ±1.7 mV) and `comp_kick` (every sample at
 most 0.5 mV) are met at all three corners. The crossings are in `doc/notes/crossings.md`.
@@ -134,4 +139,3 @@ most 0.5 mV) are met at all three corners. The crossings are in `doc/notes/cross
 - The frontend bench runs the comparator with the configuration's own options (gear, reltol 1e-4) and not with
   `trtol=1`, so it can meet the same stop.
 - The bench copy's source resistance is the tt value (50 kohm). The core's y node is 56 kohm at ss.
-- `comp_offset` holds at ff with 0.02 mV to spare on ten samples.

@@ -16,9 +16,9 @@ signoff sim bench/crossings.toml dc ac loop psrr noise settle step biasstart sup
 signoff sim bench/crossings.toml compos --corner $X --samples 0 -j 7
 ```
 
-Run on 2026-12-25 (16 min on 7 cores for the first line). The first line ran before the comparator's last change
-(latch at twice the area, 39 kohm and 6 pF at its gates), which only the `supply` bench of that line holds; the
-second line ran on the comparator as it stands. The comparator's sign-off rows all take mismatch
+Run on 2026-12-25 (16 min on 7 cores for the first line). The first line ran before the comparator's last changes
+(latch at twice the area, 39 kohm and 6 pF at its gates, reset switches at L 0.5), which only the `supply` bench
+of that line holds; the second line ran on the comparator as it stands (3 min on 7 cores). The comparator's sign-off rows all take mismatch
 samples, so the crossings configuration adds two nominal rows on the same figures (`crossing_comp_trip`,
 `crossing_comp_kick`).
 
@@ -63,13 +63,13 @@ Comparator, `compos` on nominal devices (`signoff sim bench/crossings.toml compo
 
 | crossing | trip point, mV (±1.7) | kick_diff_mv (0.5) | tdec_ns | xwin_v |
 |---|---|---|---|---|
-| ss_1p08V_85C | -0.05 | 0.089 | 55 | 1.073 |
-| ff_1p08V_85C | 0.48 | 0.250 | 72 | 1.055 |
-| ff_1p32V_0C | 0.51 | 0.257 | 46 | 1.316 |
-| tt_1p08V_27C | 0.15 | 0.134 | 43 | 1.077 |
-| tt_1p32V_27C | 0.20 | 0.175 | 46 | 1.317 |
-| ss_1p08V_0C_bcs | 0.28 | 0.175 | 46 | 1.078 |
-| ff_1p32V_85C_wcs | -0.09 | 0.187 | 74 | 1.296 |
+| ss_1p08V_85C | -0.01 | 0.089 | 55 | 1.073 |
+| ff_1p08V_85C | 0.42 | 0.259 | 73 | 1.053 |
+| ff_1p32V_0C | 0.56 | 0.254 | 45 | 1.316 |
+| tt_1p08V_27C | 0.08 | 0.143 | 46 | 1.077 |
+| tt_1p32V_27C | 0.32 | 0.177 | 45 | 1.317 |
+| ss_1p08V_0C_bcs | 0.35 | 0.162 | 44 | 1.078 |
+| ff_1p32V_85C_wcs | -0.13 | 0.194 | 75 | 1.294 |
 
 ## Misses
 
