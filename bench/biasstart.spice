@@ -12,7 +12,7 @@ vib vddp vddb dc 0
 vis vssb 0 dc 0
 vidac ibdacb ibdac dc 0
 visu vsu 0 dc 0
-xbias vddb vssb vsu vbp vbn vbd ibdacb tr_bias
+xbias vddb vssb vsu vbp vbd ibdacb tr_bias
 xcore vddp 0 iin vout vbp vbd y y amp amp tr_core
 xdac vddp 0 iin d0 d1 d2 d3 d4 d5 dh ibdac tr_trimdac
 xcmp vddp 0 vout vrefp cmp_clk cmpp cmpn tr_comp

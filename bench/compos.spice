@@ -21,7 +21,7 @@ Vana vdd vdda 0
 * 50 kohm from the loop with 1.3 pF beside the follower's own gate (AC run of the core at tt, dark, code 32;
 * 56 kohm at ss, 50 kohm at ff, the corner of 1.6-1.75 MHz matched within 5%). The control block sets the gate
 * level so that vout crosses vref in the middle of the ramp.
-xbias vdda vss vss vbp vbn vbd ibdac tr_bias
+xbias vdda vss vss vbp vbd ibdac tr_bias
 Vybase ybase 0 0.28
 Vyramp yset ybase PWL(0 -8m 2u -8m 72u 8m)
 Ry yset y 50k

@@ -5,7 +5,7 @@ core: the transresistor core alone on its bias, 0 to 20 uA, and its input resist
 .include $ROOT/bench/photodiode.spice
 rsup vsrc vddp 10
 vsup vsrc 0 dc {vdd}
-xbias vddp 0 0 vbp vbn vbd ibdac tr_bias
+xbias vddp 0 0 vbp vbd ibdac tr_bias
 xcore vddp 0 iin vout vbp vbd y y amp amp tr_core
 xpd iin ctl photodiode
 xcadc vout 0 cap_cmim w=36u l=36u

@@ -16,7 +16,7 @@ dac: trim DAC alone, fed by the bias block, its output held at {viout} as the co
 .include $ROOT/bench/codebuf.spice
 rsup vsrc vddp 10
 vsup vsrc 0 dc {vdd}
-xbias vddp 0 0 nc_bp nc_bn nc_bd ibias tr_bias
+xbias vddp 0 0 nc_bp nc_bd ibias tr_bias
 vref ibias ibdac dc 0
 xdac vddp 0 iout d0 d1 d2 d3 d4 d5 dh ibdac tr_trimdac
 vout iout level dc 0

@@ -12,7 +12,7 @@ vctl ctl 0 dc 0
 * DAC REPLICA
 * A bench copy of the DAC with its own bias, at code 63, its output forced to the photodiode node's voltage.
 * It reads the DAC current as the node moves with the photocurrent, and the IP's own DAC is left alone.
-xbr vddp 0 0 nc_bp nc_bn nc_bd ibr tr_bias
+xbr vddp 0 0 nc_bp nc_bd ibr tr_bias
 xdr vddp 0 iinr dr1 dr1 dr1 dr1 dr1 dr1 0 ibr tr_trimdac
 vdr1 dr1 0 dc {vdd}
 eiin iinf 0 iin 0 1

@@ -7,13 +7,18 @@ loop: return ratio of either feedback loop of the core, Tian's two-injection pro
 .csparam probe = {probe}
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/fixture.spice
-xbias vddp 0 0 vbp vbn vbd ibdac tr_bias
+xbias vddp 0 0 vbp vbd ibdac tr_bias
 xcore vddp 0 iin vout vbp vbd y g4 amp cgate tr_core
 xdac vddp 0 iin d0 d1 d2 d3 d4 d5 dh ibdac tr_trimdac
 xcmp vddp 0 vout vrefp cmp_clk cmpp cmpn tr_comp
 xbufp cmp cmpp vddp 0 sg13g2_buf_1
 xbufn cmpn_o cmpn vddp 0 sg13g2_buf_1
 vsup vsrc 0 dc {vdd}
+
+* OPERATING POINT
+* At ss, 1.08 V, 0 C with the bcs passives the operating point did not converge (source stepping failed); with
+* the comparator's SR latch started from one of its two states it does.
+.nodeset v(cmpp)=0 v(cmpn)=1
 vctl ctl 0 dc {iin_ua}
 
 * PROBES

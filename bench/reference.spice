@@ -1,5 +1,5 @@
 * vref is the same at every corner, close to the dark level of the dc bench at code 32 and tt. It reaches the
-* comparator through the same impedance as vout sees (1 kOhm, 2 pF).
+* comparator through 1 kOhm with 2 pF at the pin, a reference buffer's output as the product's user provides it.
 .param vref = 0.1455
 vrefs vrefs 0 dc {vref}
 rref vrefs vrefp 1k

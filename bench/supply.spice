@@ -12,6 +12,11 @@ vsup vsrc 0 dc {vdd}
 vctl ctl 0 dc {iin_ua}
 .csparam vdd = {vdd}
 
+* SIMULATOR
+* The comparator's regeneration stopped the run at ss, 1.08 V, 85 C ('timestep too small' 36 ns after the first
+* strobe); the same step control as in compos, whose note gives the cause.
+.option chgtol=1e-16 trtol=1
+
 .control
 set num_threads=1
 * Four strobes before the window, as the search leaves the comparator: a latch never clocked rests at its

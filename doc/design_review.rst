@@ -52,8 +52,9 @@ Review of the plan
      - Rows ``bandwidth_dark``, ``phase_margin_dark``, ``slot_settle``, ``cal_cycles``.
    * - R8. CI time could pass the 30-minute aim.
      - moderate
-     - Whole-circuit runs at 90 us simulated with only the needed nodes saved; faults on short benches.
-     - CI wall time printed by ``.ci/run``.
+     - Whole-circuit runs at 90 us simulated with only the needed nodes saved; faults on short benches. The
+       comparator's trip ramp cut to 70 strobes after a run of 2104 s, and the configurations run side by side.
+     - CI wall time printed by ``.ci/run`` (1473 s in the run named in the README).
    * - R9. Short benches held code 32 only.
      - moderate
      - ``{code}`` is a deck parameter set through kit buffers.
@@ -178,12 +179,12 @@ Lesser points
    * - Files opened with port and timing summaries and long comments.
      - minor
      - Headers removed, capital section comments, short labels; ports in tables in the README.
-     - Behaviour kept: every bench's figures compared before and after at tt.
+     - The whole sign-off after the change (README's results); the files themselves only by reading.
    * - Comments no longer matched the operating point (Rt, Ib, the follower's current, the start-up end current,
        the DAC's gate line).
      - minor
      - Rewritten with the blocks.
-     - Read against the operating points of the runs named in the notes.
+     - By reading only; no check compares a comment with an operating point.
    * - ``Mcg`` kept only 46 mV beyond VDsat at ss, code 60, 20 uA.
      - moderate
      - Wide input device under the regulator: 60 mV at ss, 1.08 V, 0 °C, code 63, 20 uA.

@@ -1,4 +1,4 @@
-.subckt tr_bias vdd vss vsu vbp vbn vbd ibdac
+.subckt tr_bias vdd vss vsu vbp vbd ibdac
 
 * BETA MULTIPLIER
 * I = n*UT*ln(8)/R, 2.6 uA a branch at tt. Xn2 and Xp1 are cascoded so that neither sees VDD, which is what
@@ -38,7 +38,7 @@ Xss su gn vsu vss sg13_lv_nmos w=0.5u l=3u ng=1         ; sense: holds su near v
 Xsi gp su vsu vss sg13_lv_nmos w=0.5u l=1u ng=1         ; injection into the PMOS gate line
 Xsc vcp su vsu vss sg13_lv_nmos w=0.3u l=2u ng=1        ; injection into the PMOS cascode gate
 Xcsu su vss cparasitic c=2f
-* Precharge vbn up to about vcn - VT with a follower, because its leg alone slews the line's ~9 pF at 0.9 uA.
+* Precharge vbn up to about vcn - VT with a follower, because its leg alone slews Xl2's wide gate at 0.9 uA.
 * In operation vcn - vbn is 0.04-0.21 V, below the follower's threshold, and it leaks under 10 nA.
 Xpre vdd vcn vbn vss sg13_lv_nmos w=2u l=0.5u ng=1
 
@@ -46,7 +46,7 @@ Xpre vdd vcn vbn vss sg13_lv_nmos w=2u l=0.5u ng=1
 * The legs keep L 32 for noise and are widened with Xp2 to keep their currents; at L 32 their own
 * drain dependence adds under 0.01 %/% to the supply sensitivity.
 Xl1 vbn gp vdd vdd sg13_lv_pmos w=16u l=32u ng=2        ; 0.86 uA into the NMOS line
-Xbn vbn vbn vss vss sg13_lv_nmos w=4u l=40u ng=1        ; NMOS line diode, L matches I_fix
+Xbn vbn vbn vss vss sg13_lv_nmos w=4u l=40u ng=1        ; NMOS line diode, Xl2's L: Xl2 carries 4 times its current
 Xl2 vbp vbn vss vss sg13_lv_nmos w=16u l=40u ng=4      ; NMOS leg into the PMOS line, 3.4 uA: it slews the core's PMOS gates
 Xbp vbp vbp vdd vdd sg13_lv_pmos w=32u l=32u ng=4       ; PMOS line diode, four of the core's Mpb at its density
 Xl3 vbd gp vdd vdd sg13_lv_pmos w=31.3u l=32u ng=4      ; 1.68 uA into the feedback-device diode

@@ -1,5 +1,5 @@
 .subckt tr_top vdd vss iin vout vref cmp_clk cmp d0 d1 d2 d3 d4 d5 dh
-xbias vdd vss vss vbp vbn vbd ibdac tr_bias
+xbias vdd vss vss vbp vbd ibdac tr_bias
 xcore vdd vss iin vout vbp vbd y y amp amp tr_core
 xdac vdd vss iin d0 d1 d2 d3 d4 d5 dh ibdac tr_trimdac
 xcmp vdd vss vout vref cmp_clk cmpp cmpn tr_comp
@@ -11,8 +11,7 @@ xbufn cmpn_o cmpn vdd vss sg13g2_buf_1
 
 * WIRE LOADS
 xw1 vbp vss cparasitic c=5f
-xw2 vbn vss cparasitic c=5f
-xw4 vbd vss cparasitic c=5f
-xw5 ibdac vss cparasitic c=10f
-xw6 cmp vss cparasitic c=10f
+xw2 vbd vss cparasitic c=5f
+xw3 ibdac vss cparasitic c=10f
+xw4 cmp vss cparasitic c=10f
 .ends tr_top

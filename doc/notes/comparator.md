@@ -38,6 +38,9 @@ shared bench reference (1 kohm, 2 pF).
 
 ## Failing cases and causes
 
+The figures here come from `compos` (`signoff sim signoff/transresistor.toml compos`, schematic) at the corner
+named, on the design of that moment, unless another run is named.
+
 **Kick on the follower.** With the follower on `inp`, the first cut kicked `vout` by about 4 mV at the decision and
 `vref` by 0.25 mV (tt, no mismatch), and its trip point sat at -1.33 mV against -0.05 mV with 1 kohm on both pins.
 The pair moves the charge while it integrates. The tail jumps from its floating level (0.40 V) to 0.60 V at the
@@ -51,13 +54,14 @@ the supply, so with mismatch the trip point moved with what the supply did at th
 -1.05 mV to +3.45 mV with a trial 0.6 pF on the bench's vdd).
 
 **'timestep too small' in compos.** With the isolation in place, tt samples 1 and 3, ss samples 4 to 8 and 10 and
-ff sample 1 stopped 14-35 ns after a strobe edge. We read the last time points of ss sample 4 and tt sample 1. The
+ff sample 1 stopped 14-35 ns after a strobe edge. In the last time points of ss sample 4 and tt sample 1 the
 step sat at its 2 ns limit while the StrongARM outputs were already parting (xp 0.19 to 0.28 V in one step), and
 after the stop every node voltage and every capacitor current in the circuit read NaN. The node named in the
 message is only the first in netlist order, and no single device is to blame. The same samples still stopped with
 an ideal resistor in place of the rhigh (3 of 5 ss samples) and with the tail stop disabled (3 of 5), and any small
-change to a deck only moved the stop to another strobe. The cause is the time-step control. The latch's own nodes hold a few fC, below
-the default charge tolerance of 10 fC, so their truncation error never limits the step. The simulator steps
+change to a deck only moved the stop to another strobe. The cause is the time-step control. The latch's own
+nodes hold a few fC, below the default charge tolerance of 10 fC, so their truncation error never limits the
+step. The simulator steps
 across the start of the regeneration, a Newton iterate overflows to NaN and the run cannot recover from it.
 
 **Differential kick at ff.** With 2 pF at each gate and the new follower copy on `inp`, the kick at the gates
@@ -76,11 +80,12 @@ That feedback parks the winning node where the stop just turns off, which is the
   impedances and the local cap takes the charge, so both gates see nearly the same kick with nearly the same decay.
   The caps went from 2 to 4 pF (ff sample 7 from 0.64 to 0.40 mV) and then to 6 pF with 39 kohm (below), which
   keeps the time constant at 240 ns, short against the 1 us strobe period and the 5 us slot.
-- The reset uses minimum NMOS switches only, so no supply-coupled channel charge is left.
+- The reset uses small NMOS switches on the inverted clock (W 0.15, L 0.5 since attempt 4 below), so little
+  channel charge is left to follow the supply.
 - Local decoupling (2 pF) holds the comparator's rail through the strobe edges.
 - `compos` sets `chgtol=1e-16` and `trtol=1` in the deck, so the truncation error of the latch's nodes limits
   the step through the regeneration. `trtol=1` alone still stopped 2 of 10 ss samples (5 and 9), and `chgtol`
-  at 1e-16 or 1e-17 ran every sample we tried. A sample now takes about 3 minutes against 1-1.5 minutes before.
+  at 1e-16 or 1e-17 ran every sample tried. A sample now takes about 3 minutes against 1-1.5 minutes before.
 - The stop is removed. After the decision the winning node rises to `vdd` through the tail and the losing node is
   held at `vss`, with no path left between the rails. The larger common-mode charge that the fully turned-on pair
   moves after the decision lands on the isolation caps and has decayed before the next strobe, as the trip points
@@ -89,9 +94,10 @@ That feedback parks the winning node where the stop just turns off, which is the
 ## Offset at ff and the latch's share
 
 With the follower on `inp`, `comp_offset` read 1.45 mV at tt, 1.28 at ss and 1.83 mV at ff_1p32V_85C (sigma of
-the ten fixed-seed samples, against 1.7), while the pair alone gives 0.9 mV (2.2 mV um over 12 um^2, twice). We
-read each sample's threshold shifts from the expanded netlist (`listing expand` on the sample's own deck) and
-fitted the ten trip points at ff against the shifts of the pair, the latch halves and the reset switches:
+the ten fixed-seed samples, against 1.7), while the pair alone gives 0.9 mV (2.2 mV um over the root of 12 um^2,
+times the root of 2). Each sample's threshold shifts were read from the expanded netlist (`listing expand` on the
+sample's own deck, a scratch copy), and the ten trip points at ff fitted by least squares against the shifts of
+the pair, the latch halves and the reset switches (attempt 0 below):
 
 | device pair | coefficient, mV per mV of VT difference | sigma of the VT difference | share |
 |---|---|---|---|
@@ -100,8 +106,10 @@ fitted the ten trip points at ff against the shifts of the pair, the latch halve
 | latch NMOS Xm5/Xm6, 2 um^2 | 0.23 | 3.9 mV | 0.90 mV |
 | reset switches Xs1/Xs2 (dp, dn), 0.02 um^2 | 0.011 | 40 mV | 0.44 mV |
 
-The pair's gain to the latch is only 3-4 at ff: the drains reach the latch PMOS threshold within a few ns of the
-edge, at 85 C where that threshold is lowest. The ten residuals fell from 1.15 mV (pair alone) to 0.10 mV with
+The latch's coefficients say that the pair's gain to the latch is only 3-4 at ff. In the transient of ff sample 5
+(the sample's deck rerun with the inner nodes saved and a shorter end time, which moved vout by about 1 mV at that
+strobe) the drains dp and dn were at 0.34-0.36 V 6 ns after the edge, and xp and xn were rising by 10 ns: the
+integration ends within a few ns. The ten residuals fell from 1.15 mV (pair alone) to 0.10 mV with
 all four terms.
 
 Attempts, each at ff_1p32V_85C with the same ten samples (`signoff sim signoff/transresistor.toml compos
@@ -118,12 +126,14 @@ Attempts, each at ff_1p32V_85C with the same ten samples (`signoff sim signoff/t
 | - | 3, NMOS latch back at W4 (tried beside 4) | 1.755 mV | 0.32 mV | 63-66 | no |
 
 Attempt 3 met the row with 0.02 mV to spare, and the shorter ramp alone read it 0.01 mV over: the design sat on
-the limit. Attempt 4 takes the reset switches' share (fourth line of the fit) down and leaves the row a margin.
+the limit. Attempt 4 aims at the reset switches' share (fourth line of the fit) and leaves the row a margin of
+0.23 mV; its shares were not fitted again.
 
 ## Results
 
-Schematic, `signoff sim signoff/transresistor.toml compos --corner C --samples 10 -j 8`, on 2026-12-25, the
-design of attempt 4 on the 70-strobe ramp. Every sample gave a value at every corner.
+Schematic, the design of attempt 4 on the 70-strobe ramp: `signoff sim signoff/transresistor.toml compos
+--corner C --samples 10` on 2026-12-25, and the same figures in the whole sign-off of the CI run named in the
+README. Every sample gave a value at every corner.
 
 | corner | samples with a value | trip point, range | mean | sigma | kick_diff_mv | kick_pins_mv | tdec_ns | xwin_v | idle_ua |
 |---|---|---|---|---|---|---|---|---|---|
@@ -137,5 +147,5 @@ most 0.5 mV) are met at all three corners. The crossings are in `doc/notes/cross
 ## Open
 
 - The frontend bench runs the comparator with the configuration's own options (gear, reltol 1e-4) and not with
-  `trtol=1`, so it can meet the same stop.
+  `trtol=1`, so it can meet the same stop; none of its 43 runs in the CI run named in the README did.
 - The bench copy's source resistance is the tt value (50 kohm). The core's y node is 56 kohm at ss.

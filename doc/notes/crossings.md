@@ -14,13 +14,12 @@ cal_cycles, strobe_margin, trim_margin) is the whole circuit, not a block's benc
 X=ss_1p08V_85C,ff_1p08V_85C,ff_1p32V_0C,tt_1p08V_27C,tt_1p32V_27C,ss_1p08V_0C_bcs,ff_1p32V_85C_wcs
 signoff sim bench/crossings.toml dc ac loop psrr noise settle step biasstart supply --corner $X --samples 0 -j 7
 signoff sim bench/crossings.toml compos --corner $X --samples 0 -j 7
+signoff sim bench/crossings.toml loop supply --corner $X --samples 0 -j 8      # after the mends below
 ```
 
-Run on 2026-12-25 (16 min on 7 cores for the first line). The first line ran before the comparator's last changes
-(latch at twice the area, 39 kohm and 6 pF at its gates, reset switches at L 0.5), which only the `supply` bench
-of that line holds; the second line ran on the comparator as it stands (3 min on 7 cores). The comparator's sign-off rows all take mismatch
-samples, so the crossings configuration adds two nominal rows on the same figures (`crossing_comp_trip`,
-`crossing_comp_kick`).
+Run on 2026-12-25 on the design as it stands (the first line 16 min on 8 cores, the second 3 min on 7). The
+comparator's sign-off rows all take mismatch samples, so the crossings configuration adds two nominal rows on the
+same figures (`crossing_comp_trip`, `crossing_comp_kick`).
 
 ## Results
 
@@ -29,35 +28,35 @@ Worst crossing of each row, with the range over the seven crossings (the rows' o
 | row | figure | worst crossing | value | range over the crossings | limit | verdict |
 |---|---|---|---|---|---|---|
 | linearity | `dc.lin_pct_fs` | ff_1p08V_85C | 0.3925 % FS | 0.2085 to 0.3925 (7 runs) | at most 1.5 | met |
-| psrr | `psrr.psrr_db` | ss_1p08V_0C_bcs | 34.06 dB | 34.06 to 36.89 (7 runs) | at least 24 | met |
-| bandwidth | `ac.bw_khz` | ss_1p08V_85C iin_ua=20 | 276 kHz | 276 to 699.1 (14 runs) | at least 200 | met |
+| psrr | `psrr.psrr_db` | ss_1p08V_0C_bcs | 34.08 dB | 34.09 to 36.98 (7 runs) | at least 24 | met |
+| bandwidth | `ac.bw_khz` | ss_1p08V_85C iin_ua=20 | 249.8 kHz | 249.8 to 624.4 (14 runs) | at least 200 | met |
 | noise | `noise.in_pa_rthz` | ss_1p08V_0C_bcs | 14.62 pA/rtHz | 12.32 to 14.62 (7 runs) | at most 20 | met |
 | supply_current | `supply.idd_ua` | ff_1p32V_0C | 67.07 uA | 53.12 to 67.07 (7 runs) | at most 100 | met |
-| phase_margin | `loop.pm_deg` | ff_1p08V_85C iin_ua=1 | 77.12 deg | 77.12 to 89.21 (14 runs) | at least 50 | met |
-| bias_startup | `biasstart.start_us` | ff_1p08V_85C ramp_us=1 | 6.94 us | 0 to 6.94 (14 runs) | at most 10 | met |
+| phase_margin | `loop.pm_deg` | ff_1p08V_85C iin_ua=1 | 77.51 deg | 77.51 to 89 (14 runs) | at least 50 | met |
+| bias_startup | `biasstart.start_us` | ff_1p08V_85C ramp_us=1 | 6.939 us | 0 to 6.939 (14 runs) | at most 10 | met |
 | linearity_stretch | `dc.lin_pct_fs` | ff_1p08V_85C | 0.3925 % FS | 0.2085 to 0.3925 (7 runs) | at most 0.5 | met |
-| psrr_stretch | `psrr.psrr_db` | ss_1p08V_0C_bcs | 34.06 dB | 34.06 to 36.89 (7 runs) | at least 34 | met |
-| pd_follow | `psrr.pd_follow` | ss_1p08V_85C | 0.01756 | 0.006841 to 0.01757 (7 runs) | at most 0.15 | met |
-| dac_droop | `dc.dac_droop_lsb` | ff_1p32V_85C_wcs | 0.03211 LSB | 0.01626 to 0.03211 (7 runs) | at most 0.25 | met |
+| psrr_stretch | `psrr.psrr_db` | ss_1p08V_0C_bcs | 34.08 dB | 34.09 to 36.98 (7 runs) | at least 34 | met |
+| pd_follow | `psrr.pd_follow` | ss_1p08V_85C | 0.01757 | 0.006841 to 0.01757 (7 runs) | at most 0.15 | met |
+| dac_droop | `dc.dac_droop_lsb` | ff_1p32V_85C_wcs | 0.0321 LSB | 0.01624 to 0.0321 (7 runs) | at most 0.25 | met |
 | dark_mid | `dc.dark_mid_lsb` | ff_1p08V_85C | 15.49 LSB | -2.729 to 15.49 (7 runs) | at least -20, at most 20 | met |
 | lsb | `dc.lsb_mv` | ff_1p08V_85C | 1.91 mV | 1.53 to 1.91 (7 runs) | at most 2.5 | met |
 | ibias_end | `biasstart.ibias_end_ua` | ss_1p08V_85C ramp_us=100 | 10.36 uA | 10.36 to 14.68 (14 runs) | at least 5.1 | met |
 | bias_supply_sens | `biasstart.vdd_sens_pct` | ff_1p32V_85C_wcs ramp_us=1 | 0.0858 %/% | 0.07175 to 0.0858 (7 runs) | at most 0.1 | met |
 | startup_end | `biasstart.startup_end_na` | ff_1p32V_85C_wcs ramp_us=1 | 64 nA | 19.32 to 64 (14 runs) | at most 103 | met |
-| bandwidth_dark | `ac.bw_khz` | ss_1p08V_85C code=0 iin_ua=0 | 366.9 kHz | 366.9 to 695.5 (14 runs) | at least 200 | met |
-| phase_margin_dark | `loop.pm_deg` | ff_1p32V_0C code=0 iin_ua=0 | 70.03 deg | 70.03 to 81.5 (14 runs) | at least 50 | met |
-| step_overshoot | `step.overshoot_pct` | ss_1p08V_85C code=0 | 0.7548 % | 0.01556 to 0.7548 (14 runs) | at most 10 | met |
-| step_settle | `step.settle_us` | ss_1p08V_85C code=0 | 1.587 us | 0.9021 to 1.587 (14 runs) | at most 4 | met |
-| slot_settle | `settle.settle_us` | ss_1p08V_85C code=0 | 1.884 us | 1.167 to 1.884 (14 runs) | at most 4 | met |
-| slot_settle_hot | `settle.settle_us` | ss_1p08V_85C code=0 temp=85 | 1.884 us | 1.311 to 1.884 (14 runs) | at most 4 | met |
-| rin | `ac.rin_ohm` | ff_1p32V_85C_wcs iin_ua=1 | 179.9 Ohm | 34.35 to 179.9 (25 runs) | at most 500 | met |
-| node_margin | `loop.pm_deg` | ff_1p32V_0C iin_ua=1 probe=1 | 84.03 deg | 84.03 to 89.31 (14 runs) | at least 50 | met |
-| node_margin_dark | `loop.pm_deg` | ff_1p32V_0C code=0 iin_ua=0 probe=1 | 76.32 deg | 76.32 to 87.11 (14 runs) | at least 50 | met |
+| bandwidth_dark | `ac.bw_khz` | ss_1p08V_85C code=0 iin_ua=0 | 324.8 kHz | 324.8 to 621.9 (14 runs) | at least 200 | met |
+| phase_margin_dark | `loop.pm_deg` | ff_1p32V_0C code=0 iin_ua=0 | 70.39 deg | 70.39 to 81.84 (14 runs) | at least 50 | met |
+| step_overshoot | `step.overshoot_pct` | ss_1p08V_85C code=0 | 0.1394 % | 0 to 0.1394 (14 runs) | at most 10 | met |
+| step_settle | `step.settle_us` | ss_1p08V_85C code=0 | 1.879 us | 1.048 to 1.879 (14 runs) | at most 4 | met |
+| slot_settle | `settle.settle_us` | ss_1p08V_85C code=0 | 2.495 us | 1.447 to 2.495 (14 runs) | at most 4 | met |
+| slot_settle_hot | `settle.settle_us` | ss_1p08V_85C code=0 temp=85 | 2.495 us | 1.612 to 2.495 (14 runs) | at most 4 | met |
+| rin | `ac.rin_ohm` | ff_1p32V_85C_wcs iin_ua=1 | 179.9 Ohm | 34.35 to 179.9 (26 runs) | at most 500 | met |
+| node_margin | `loop.pm_deg` | ff_1p32V_0C iin_ua=1 probe=1 | 84.04 deg | 84.04 to 89.32 (14 runs) | at least 50 | met |
+| node_margin_dark | `loop.pm_deg` | ff_1p32V_0C code=0 iin_ua=0 probe=1 | 76.33 deg | 76.33 to 87.11 (14 runs) | at least 50 | met |
 | node_margin_codes | `loop.pm_deg` | ff_1p32V_0C code=60 iin_ua=20 probe=1 | 87.98 deg | 87.98 to 89.44 (7 runs) | at least 50 | met |
 | linearity_codes | `dc.lin_pct_fs` | ff_1p32V_85C_wcs code=3 | 1.274 % FS | 0.4715 to 1.274 (14 runs) | at most 1.5 | met |
-| psrr_codes | `psrr.psrr_db` | ss_1p08V_0C_bcs code=60 | 33.4 dB | 33.4 to 38.27 (14 runs) | at least 24 | met |
+| psrr_codes | `psrr.psrr_db` | ss_1p08V_0C_bcs code=60 | 33.43 dB | 33.43 to 38.3 (14 runs) | at least 24 | met |
 | noise_codes | `noise.in_pa_rthz` | ss_1p08V_0C_bcs code=60 | 20.01 pA/rtHz | 10.19 to 20.01 (14 runs) | at most 20 | missed |
-| phase_margin_codes | `loop.pm_deg` | ff_1p32V_0C code=3 iin_ua=20 | 84.31 deg | 84.31 to 92.03 (14 runs) | at least 50 | met |
+| phase_margin_codes | `loop.pm_deg` | ff_1p32V_0C code=3 iin_ua=20 | 84.27 deg | 84.27 to 91.74 (14 runs) | at least 50 | met |
 
 Comparator, `compos` on nominal devices (`signoff sim bench/crossings.toml compos`, second command):
 
@@ -78,9 +77,19 @@ Comparator, `compos` on nominal devices (`signoff sim bench/crossings.toml compo
   which passive moves it was not analysed. The row has its three recorded attempts (`doc/notes/noise-codes.md`) and is
   met at the sign-off corners; no fourth attempt was made here. The case is listed in `signoff/pending`
   (`noise_codes_crossing`), because `at` cannot set the passives' corner of a row.
-- `psrr_stretch` (a goal, at least 34 dB) holds with 0.06 dB to spare at the same crossing.
+- `psrr_stretch` (a stretch row, at least 34 dB) holds with 0.08 dB to spare at the same crossing.
+- `bandwidth` is lowest at ss_1p08V_85C, 20 uA: 249.8 kHz against 200. A run of the same command before the
+  comparator's last changes read 276 kHz there; the comparator, which hangs on vout, is the only change between
+  the two.
 
 ## Mended on the way
 
-Nothing stopped working at a crossing. The start-up branch turns off at every crossing (`startup_end` at most
-64 nA, the four-device pull-up's own current) and the bias's supply sensitivity stays at most 0.086 %/%.
+- **loop at ss_1p08V_0C_bcs, 20 uA, both probes: no value.** The operating point did not converge (gmin and
+  source stepping failed, every node NaN). The bench now starts the comparator's SR latch from one of its two
+  states (`.nodeset`), and every loop row is met at every crossing (the `loop` rows above come from
+  `signoff sim bench/crossings.toml loop`, rerun after the mend).
+- **supply at ss_1p08V_85C: no value.** 'Timestep too small' 36 ns after the first strobe, in the comparator's
+  regeneration, the stop that `compos` met (`doc/notes/comparator.md`). The bench now sets the same step control
+  (`chgtol=1e-16 trtol=1`); `supply_current` above is from the rerun.
+- The start-up branch turns off at every crossing (`startup_end` at most 64 nA, the four-device pull-up's own
+  current) and the bias's supply sensitivity stays at most 0.086 %/%.

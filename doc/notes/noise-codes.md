@@ -36,3 +36,6 @@ beta multiplier's NMOS pair slows the start-up at ss (see `doc/notes/bias-startu
 loads of larger area, `doc/notes/core-loop.md`) the row is met without a fourth attempt at the noise itself:
 19.0 pA/rtHz at ff_1p32V_85C, code 60, 17.8 at ss and 18.2 at tt (`signoff sim signoff/transresistor.toml noise`,
 2026-12-25, schematic).
+
+At the crossings (`doc/notes/crossings.md`, extracted core) the row reads 20.008 pA/rtHz at ss, 1.08 V, 0 C with
+the passives' `bcs` models, code 60: the case stands in `signoff/pending`.

@@ -1,6 +1,7 @@
 # tr_cal and its interface in ngspice: first cut
 
-`rtl/tr_cal.sv` (W = 20, SLOT = 5; W is 26 since the DAC line's start-up was measured, see `doc/notes/startup-lines.md`): code 32 for W cycles after reset, then one slot per bit MSB first;
+`rtl/tr_cal.sv` in its first cut (W = 20, SLOT = 5; W is now 26, `doc/notes/startup-lines.md`): code 32 for W
+cycles after reset, then one slot per bit MSB first;
 cmp_clk is high in each slot's last cycle and the clk edge that ends it samples cmp (1 clears the trial
 bit); half rises with the last decision and done one cycle later: W + 6 SLOT + 1 = 51 clk edges from
 rst_n's release to done.
