@@ -54,7 +54,7 @@ Review of the plan
      - moderate
      - Whole-circuit runs at 90 us simulated with only the needed nodes saved; faults on short benches. The
        comparator's trip ramp cut to 70 strobes after a run of 2104 s, and the configurations run side by side.
-     - CI wall time printed by ``.ci/run`` (1473 s in the run named in the README).
+     - CI wall time printed by ``.ci/run`` (1473 s and 1706 s in the last two runs on a clean clone).
    * - R9. Short benches held code 32 only.
      - moderate
      - ``{code}`` is a deck parameter set through kit buffers.
