@@ -23,7 +23,7 @@ Vana vdd vdda 0
 * level so that vout crosses vref in the middle of the ramp.
 xbias vdda vss vss vbp vbd ibdac tr_bias
 Vybase ybase 0 0.28
-Vyramp yset ybase PWL(0 -8m 2u -8m 72u 8m)
+Vyramp yset ybase PWL(0 -8m 2u -8m 38u 8m)
 Ry yset y 50k
 Xcy y vss cap_cmim w=29u l=29u
 Xmf vdda y vout vss sg13_lv_nmos w=30u l=8u ng=6
@@ -34,8 +34,8 @@ Xwo vout vss cparasitic c=10f
 Xcadc vout vss cap_cmim w=36u l=36u
 
 * STROBE
-* 1 MHz, high 0.5 us, from a kit buffer; 70 decisions from 2 us, then stopped low for the idle window.
-Vclk clk_src 0 PULSE(0 {vdd} 2u 1n 1n 499n 1u 70)
+* 1 MHz, high 0.5 us, from a kit buffer; 36 decisions from 2 us, then stopped low for the idle window.
+Vclk clk_src 0 PULSE(0 {vdd} 2u 1n 1n 499n 1u 36)
 Xbclk clk_pin clk_src vddb vss sg13g2_buf_1
 
 * COMPARATOR AND ITS LOADS
@@ -57,7 +57,7 @@ op
 let ylevel = v(ybase) - (v(vout) - v(vrefp) + 6.2m)/0.78
 alter vybase dc = $&ylevel
 
-tran 2n 78u
+tran 10n 44u
 let vh = 0.5*v(vsup)[0]
 
 * trip strobe
@@ -101,10 +101,10 @@ meas tran x_n find v(xcmp.xn) at=$&t_high
 let xwin_v = max(x_p, x_n)
 
 * idle
-* The comparator alone, clock stopped low since 72 us.
-meas tran i_all avg i(Vsup) from=74u to=78u
-meas tran i_buf avg i(Vbuf) from=74u to=78u
-meas tran i_ana avg i(Vana) from=74u to=78u
+* The comparator alone, clock stopped low since 38 us.
+meas tran i_all avg i(Vsup) from=40u to=44u
+meas tran i_buf avg i(Vbuf) from=40u to=44u
+meas tran i_ana avg i(Vana) from=40u to=44u
 let idle_ua = -1e6*(i_all + i_buf + i_ana)
 
 echo "offset_mv = $&offset_mv"

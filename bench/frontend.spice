@@ -33,7 +33,7 @@ vctl ctl 0 pwl(0 0 70u 0 70.1u 20)
 .save v(vddp) v(vout) v(vrefp) v(done) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dh) v(xtop.xbias.rb)
 .control
 set num_threads=1
-tran 20n 90u
+tran 50n 90u
 let vdd = v(vddp)
 let vref = v(vrefp)
 

@@ -1,0 +1,96 @@
+"""Electrical table of the datasheet from the values.csv of sign-off runs: least, typical and greatest value of
+every row over its corners, on the netlist of each run side by side."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+TYPICAL = "tt_1p20V_27C"
+
+
+def rows_of(config):
+    """Rows in the configuration's order, with the included files' rows first."""
+    cfg = tomllib.loads(Path(config).read_text())
+    rows = []
+    for inc in [cfg["include"]] if isinstance(cfg.get("include"), str) else cfg.get("include", []):
+        rows += rows_of(inc)
+    return rows + cfg.get("spec", [])
+
+
+def values_of(path):
+    """{row: [(where, value)]} of one run."""
+    out = {}
+    with open(path, newline="") as f:
+        for line in csv.DictReader(f):
+            if line["row"] == "corners":
+                continue
+            try:
+                value = float(line["value"])
+            except ValueError:
+                sys.exit(f"{path}: row {line['row']} at {line['where']}: value '{line['value']}' is no number")
+            out.setdefault(line["row"], []).append((line["where"], value))
+    return out
+
+
+def number(x):
+    return f"{x:.4g}"
+
+
+def spread(pairs):
+    """least / typical / greatest; the typical column holds the typical corner's values, a range if several."""
+    if not pairs:
+        return "", "", ""
+    values = [v for _, v in pairs]
+    typical = [v for where, v in pairs if where.startswith(TYPICAL)]
+    if not typical:
+        tt = "-"
+    elif len(typical) == 1:
+        tt = number(typical[0])
+    else:
+        tt = f"{number(min(typical))} to {number(max(typical))}"
+    return number(min(values)), tt, number(max(values))
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']}")
+    text = ", ".join(parts) if parts else "none"
+    if row.get("statistic"):
+        text = f"{row['statistic']}: {text}"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def table(config, runs):
+    head = "| row | limit | unit | " + " | ".join(f"{label}: least / typ / greatest" for label, _ in runs) + " |"
+    out = [head, "|---|---|---|" + "---|" * len(runs)]
+    for row in rows_of(config):
+        cells = []
+        for _, values in runs:
+            low, tt, high = spread(values.get(row["name"], []))
+            cells.append(f"{low} / {tt} / {high}" if low else "not run")
+        out.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__)
+    p.add_argument("config", help="sign-off configuration, for the rows and their limits")
+    p.add_argument("runs", nargs="+", metavar="LABEL=VALUES_CSV", help="a run's label and its spec/values.csv")
+    args = p.parse_args(argv)
+    runs = []
+    for item in args.runs:
+        label, sep, path = item.partition("=")
+        if not sep or not Path(path).is_file():
+            sys.exit(f"'{item}': expected LABEL=PATH to an existing values.csv")
+        runs.append((label, values_of(path)))
+    print(table(args.config, runs))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,179 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.fit import linearity_pct_fs
+from model import bench, curves, params, records
+from model.frontend import FrontEnd
+from model.sampled import periodic_samples
+
+CASES = Path(__file__).resolve().parent / "cases"
+BASE = params.load(CASES / "model_params.json")
+
+
+def front_end(**changes):
+    return FrontEnd(dataclasses.replace(BASE, **changes))
+
+
+# STATIC TRANSFER
+
+def test_linear_transfer_has_zero_nonlinearity():
+    model = front_end(nonlinearity=(0.0, 0.0))
+    current = np.linspace(0, 20e-6, 41)
+    assert linearity_pct_fs(current, model.transfer(current)) == pytest.approx(0, abs=1e-9)
+    assert model.gain() == pytest.approx(BASE.transresistance_ohm, rel=1e-12)
+    assert np.allclose(model.slope(current), BASE.transresistance_ohm)
+
+
+@pytest.mark.parametrize("a2", [0.05, -0.05])
+def test_square_term_gain_and_bow(a2):
+    # vout = VD + RT*i*(1 + a2*x): the best-fit slope of x^2 on N + 1 even points over [0, 1] is 1, so the gain
+    # is RT*(1 + a2), and the worst deviation, |a2|*RT*IFS*(N - 1)/(6N) at both ends, is that share of
+    # RT*(1 + a2)*IFS.
+    model = front_end(nonlinearity=(a2,))
+    assert model.gain() == pytest.approx(BASE.transresistance_ohm * (1 + a2), rel=1e-9)
+    current = np.linspace(0, 20e-6, 41)
+    want = 100 * 39 / 240 * abs(a2) / (1 + a2)
+    assert linearity_pct_fs(current, model.transfer(current)) == pytest.approx(want, rel=1e-9)
+
+
+def test_dark_level_rises_with_code():
+    model = FrontEnd(BASE)
+    assert model.transfer(0.0) == pytest.approx(BASE.dark_level_v)
+    assert model.dark(63) - model.dark(0) == pytest.approx(63 * BASE.lsb_v, rel=1e-12)
+    assert model.dark(33) > model.dark(32, 1) > model.dark(32)
+    assert model.transfer(5e-6, code=40) - model.transfer(5e-6) == pytest.approx(model.dark(40) - model.dark(32))
+
+
+# DYNAMICS
+
+def test_single_pole_bandwidth_and_lag():
+    model = front_end(pole_hz=300e3, pair_hz=1e12)
+    assert model.bandwidth_hz() == pytest.approx(300e3, rel=1e-6)
+    assert np.angle(model.dynamics(300e3), deg=True) == pytest.approx(-45, abs=1e-3)
+    assert model.noise_bandwidth_hz() == pytest.approx(math.pi / 2 * 300e3, rel=1e-3)
+
+
+def test_respond_settles_to_the_static_transfer():
+    model = FrontEnd(BASE)
+    time = np.arange(2001) * 5e-9
+    current = np.where(time < 2e-6, 2e-6, 12e-6)
+    vout = model.respond(time, current)
+    assert vout[0] == pytest.approx(float(model.transfer(2e-6)), abs=1e-9)
+    assert vout[-1] == pytest.approx(float(model.transfer(12e-6)), abs=1e-6)
+    assert vout[405] < vout[-1] * 0.99   # still rising 25 ns after the step
+
+
+# GAIN AGAINST THE TRANSISTORS
+
+def fake_transient(model):
+    """A record of the bench's transient whose 'transistors' are the static transfer of `model`."""
+    time, current = records.bench_record(bench.RECORD_STEP)
+    knots = np.concatenate(([0, bench.LIGHT_OFF, bench.LIGHT_ON], time + bench.RECORD_START))
+    values = np.concatenate(([bench.START_CURRENT, 0, 0], current))
+    grid = np.union1d(knots, np.linspace(0, knots[-1], 40001))
+    iph = np.interp(grid, knots, values)
+    return {"time": grid, "iph": iph, "v(vout)": model.transfer(iph)}
+
+
+def gain_error(transistors, behavioural):
+    measured, modelled = bench.compare(fake_transient(transistors), behavioural)
+    return abs(modelled - measured) / abs(measured) * 100
+
+
+def test_same_gain_agrees():
+    assert gain_error(FrontEnd(BASE), FrontEnd(BASE)) < 0.05
+
+
+@pytest.mark.parametrize("transistor_rt, model_rt, want", [
+    (12e3, 24e3, 100.0),         # model twice the transistors
+    (24e3, 12e3, 50.0),          # model half
+    (12e3, -12e3, 200.0),        # model of the wrong sign
+    (12e3, 12.36e3, 3.0),        # unequal values, both orders
+    (12.36e3, 12e3, 100 * 0.36 / 12.36),
+])
+def test_gain_errors_are_caught(transistor_rt, model_rt, want):
+    linear = dict(nonlinearity=(0.0,), pole_hz=5e6, pair_hz=20e6)
+    error = gain_error(front_end(transresistance_ohm=transistor_rt, **linear),
+                       front_end(transresistance_ohm=model_rt, **linear))
+    assert error == pytest.approx(want, abs=0.05)
+
+
+# POWER-UP SEARCH
+
+def brute_force(model, shift, trip=0.0):
+    """Largest code whose dark level is not above vref (plus the trip point), or 0."""
+    below = [c for c in range(64) if model.dark(c) + shift - BASE.vref_v <= trip]
+    return max(below) if below else 0
+
+
+@pytest.mark.parametrize("shift_lsb", [-25, -10.3, -0.6, 0, 0.4, 10.7, 25])
+def test_search_centres_the_dark_level(shift_lsb):
+    model = FrontEnd(BASE)
+    shift = BASE.vref_v - BASE.dark_level_v + shift_lsb * BASE.lsb_v
+    result = model.search(shift)
+    assert result.code == brute_force(model, shift)
+    assert abs(result.offset_cal_v) <= 0.5 * BASE.lsb_v * 1.05
+    assert result.half == 1
+    assert result.offset_raw_v == pytest.approx(shift_lsb * BASE.lsb_v, abs=1e-12)
+
+
+@pytest.mark.parametrize("shift_lsb, code", [(10, 22), (-10, 42)])
+def test_search_direction(shift_lsb, code):
+    # dark level 10 LSB above vref: the code must fall by 10; below: rise by 10
+    model = front_end(lsb_bow_v=0.0)
+    result = model.search(BASE.vref_v - BASE.dark_level_v + (shift_lsb - 0.25) * BASE.lsb_v)
+    assert result.code == code
+    assert [t[0] for t in result.trials][0] == 32
+    assert result.trials[0][2] == (shift_lsb > 0)
+
+
+@pytest.mark.parametrize("trip", [3e-3, -3e-3])
+def test_comparator_offset_moves_the_result_its_way(trip):
+    model = FrontEnd(BASE)
+    shift = BASE.vref_v - BASE.dark_level_v
+    result = model.search(shift, comparator_offset_v=trip)
+    assert result.code == brute_force(model, shift, trip)
+    assert abs(result.offset_cal_v - trip) <= 0.5 * BASE.lsb_v * 1.05
+
+
+def test_search_saturates_out_of_range():
+    model = FrontEnd(BASE)
+    assert model.search(+0.2).code == 0
+    assert model.search(-0.2).code == 63
+
+
+# SUPPLY COUPLING
+
+def test_flat_coupling_and_its_alias():
+    # -40 dB at every frequency: a 100 kHz line of 10 mV, sampled 1024 times a second, folds to 672 Hz
+    model = front_end(supply_numerator=(0.01,), supply_denominator=(1.0,))
+    assert model.supply_rejection_db(100e3) == pytest.approx(40.0)
+    samples = periodic_samples(model, [(np.array([100e3]), np.array([10e-3 + 0j]))], 1.0, 1024)
+    n = np.arange(1024)
+    assert np.allclose(samples, 1e-4 * np.cos(2 * np.pi * 672 * n / 1024), atol=1e-12)
+
+
+def test_coupling_held_above_its_range():
+    model = FrontEnd(BASE)
+    assert model.supply_coupling(5e6) == pytest.approx(model.supply_coupling(BASE.supply_max_hz))
+    assert model.supply_coupling(0.0) == pytest.approx(BASE.supply_numerator[0])
+
+
+# CURVES FOR PLOTS
+
+def test_curves_from_a_parameter_file():
+    path = CASES / "model_params.json"
+    current, vout, deviation = curves.transfer(path)
+    assert vout[0] == pytest.approx(BASE.dark_level_v)
+    assert np.max(np.abs(deviation)) == pytest.approx(linearity_pct_fs(current, vout), rel=1e-9)
+    freq, rejection = curves.supply_rejection(path, [1e3])
+    assert rejection[0] == pytest.approx(-20 * math.log10(abs(FrontEnd(BASE).supply_coupling(1e3))))
+    freq, density = curves.noise_density(path, [1e3])
+    assert density[0] == pytest.approx(BASE.noise_white_a_rthz * math.sqrt(1 + BASE.noise_corner_hz / 1e3))
+    steps, (code, half, offset) = curves.search(path)
+    assert [s[0] for s in steps] == [1, 2, 3, 4, 5, 6] and steps[0][1] == 32
+    assert (code, half) == (FrontEnd(BASE).search().code, 1)

@@ -21,10 +21,20 @@ wiring:
 | ff_1p32V_85C | 50.2 kohm | 1.72 MHz | 50.0 kohm | 1.90 MHz |
 
 The control block sets the gate level so that `vout` crosses `vref` in the middle of the ramp, which moves `vout`
-by about 12.5 mV over 70 strobes at 1 MHz (about 0.18 mV a strobe; the trip point is the midpoint, within
-0.09 mV). The ramp first took 120 strobes at 0.12 mV; the shorter one halves the bench's time, which made half
-of the whole sign-off's simulation time, and moved each trip point by at most 0.12 mV. The reference pin is the
-shared bench reference (1 kohm, 2 pF).
+by about 12.5 mV over 36 strobes at 1 MHz (about 0.35 mV a strobe; the trip point is the midpoint, within
+0.17 mV). The ramp first took 120 strobes at 0.12 mV, then 70 at 0.18 mV. Sign-off time set the present ramp. We
+ran ff samples 1 to 3 (`signoff sim` with `--corner ff_1p32V_85C --samples 3`, the deck in a scratch configuration)
+in two steps from the 70-strobe deck:
+
+| deck | trip points, samples 1 to 3 | kick_diff_mv | CPU a run |
+|---|---|---|---|
+| 70 strobes, step limit 2 ns (values of the CI run of b780a85) | 3.526, 1.336, 1.490 mV | 0.302-0.316 | about 150 s (CI, every core busy) |
+| 70 strobes, step limit 10 ns | 3.526, 1.336, 1.490 mV | 0.296-0.312 | 107 s |
+| 36 strobes, step limit 10 ns (kept) | 3.593, 1.299, 1.614 mV | 0.286-0.311 | 69 s |
+
+The 10 ns limit moves the trip points by less than 0.01 mV, because the truncation error sets the step in the regeneration since the charge
+tolerance is 0.1 fC. The shorter ramp moves each trip point by its quantisation, at most 0.17 mV, which adds about
+0.1 mV in quadrature to a sigma near 1.5 mV. The reference pin is the shared bench reference (1 kohm, 2 pF).
 
 | figure | meaning |
 |---|---|

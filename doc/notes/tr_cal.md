@@ -12,7 +12,9 @@ rst_n's release to done.
   20 flip-flops, no latch.
 - An Icarus testbench (throwaway, not kept) with a comparator stand-in at the rising edge of cmp_clk: targets
   -5, 0, 1, 17, 31, 32, 33, 48, 62, 63, 70 end on the expected codes (clamped to 0..63), 6 strobes each,
-  reset values 32/0/0/0, cmp_clk edges only just after rising clk edges; done 52 cycles after release.
+  reset values 32/0/0/0, cmp_clk edges only just after rising clk edges; done 52 cycles after release, which
+  disagrees with the count above. The logic bench (`doc/notes/logic-bench.md`) measures W + 6 SLOT + 1 = 57
+  edges from release to done for W = 26.
 - `bench/logic_io.spice` under `signoff sim` at tt (a private configuration and a short deck; the comparator
   stand-in was a behavioural source in that deck only): the search drove the transistor trim DAC, through
   the kit buffers, to code 22 with half = 1 for a 2.93 uA target (22.5 x 128.1 nA = 2.881 uA); first strobe
