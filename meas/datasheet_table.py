@@ -9,6 +9,17 @@ from pathlib import Path
 
 TYPICAL = "tt_1p20V_27C"
 
+# What a bench simulates where the first run uses the drawn blocks' extractions: it holds the core and the DAC
+# unless named here.
+SOURCE = {
+    "compos": "comparator, schematic",
+    "biasstart": "bias, schematic",
+    "model": "model against the extracted front end",
+    "logic": "RTL in Icarus",
+    "flow": "routed logic, flow's extraction",
+}
+DRAWN = "core and DAC extracted"
+
 
 def rows_of(config):
     """Rows in the configuration's order, with the included files' rows first."""
@@ -65,15 +76,18 @@ def limit(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def table(config, runs):
-    head = "| row | limit | unit | " + " | ".join(f"{label}: least / typ / greatest" for label, _ in runs) + " |"
-    out = [head, "|---|---|---|" + "---|" * len(runs)]
+def table(config, runs, drawn=DRAWN):
+    head = ("| parameter | row | limit | unit | what runs | "
+            + " | ".join(f"{label}: least / typ / greatest" for label, _ in runs) + " |")
+    out = [head, "|---|---|---|---|---|" + "---|" * len(runs)]
     for row in rows_of(config):
         cells = []
         for _, values in runs:
             low, tt, high = spread(values.get(row["name"], []))
             cells.append(f"{low} / {tt} / {high}" if low else "not run")
-        out.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        source = SOURCE.get(row["figure"].split(".")[0], drawn)
+        out.append(f"| {row.get('about', '')} | `{row['name']}` | {limit(row)} | {row.get('unit', '')} | {source} | "
+                   + " | ".join(cells) + " |")
     return "\n".join(out)
 
 
@@ -81,6 +95,7 @@ def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("config", help="sign-off configuration, for the rows and their limits")
     p.add_argument("runs", nargs="+", metavar="LABEL=VALUES_CSV", help="a run's label and its spec/values.csv")
+    p.add_argument("--drawn", default=DRAWN, help=f"what the other benches simulate (default: {DRAWN})")
     args = p.parse_args(argv)
     runs = []
     for item in args.runs:
@@ -88,7 +103,7 @@ def main(argv=None):
         if not sep or not Path(path).is_file():
             sys.exit(f"'{item}': expected LABEL=PATH to an existing values.csv")
         runs.append((label, values_of(path)))
-    print(table(args.config, runs))
+    print(table(args.config, runs, args.drawn))
     return 0
 
 

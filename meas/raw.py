@@ -44,8 +44,10 @@ def match_name(wanted, available):
     raise RawError(f"vector '{wanted}' is ambiguous: {', '.join(found)}; ask for one by its full name")
 
 
-def read_raw(path, names, min_points=2):
-    """{requested name: float64 array} of a raw file with exactly one plot of finite, real vectors."""
+def read_raw(path, names, min_points=2, complex_ok=False):
+    """{requested name: array} of a raw file with exactly one plot of finite vectors: float64, or complex128
+    where complex_ok (a small-signal sweep). Without complex_ok, a complex vector with no imaginary part (an AC
+    sweep's frequency) reads as real."""
     path = Path(path)
     if not path.is_file():
         raise RawError(f"{path}: no such raw file")
@@ -72,9 +74,11 @@ def read_raw(path, names, min_points=2):
             wave = np.asarray(plot.get_wave(key))
         except Exception as err:
             raise RawError(f"{path}: vector '{key}' unreadable ({type(err).__name__}: {err})") from err
-        if np.iscomplexobj(wave):
-            raise RawError(f"{path}: vector '{key}' is complex; a real record is expected")
-        wave = wave.astype(np.float64)
+        if np.iscomplexobj(wave) and not complex_ok:
+            if np.any(wave.imag != 0):
+                raise RawError(f"{path}: vector '{key}' is complex; a real record is expected")
+            wave = wave.real
+        wave = wave.astype(np.complex128 if np.iscomplexobj(wave) else np.float64)
         if wave.size < min_points:
             raise RawError(f"{path}: vector '{key}' has {wave.size} points, at least {min_points} needed")
         bad = ~np.isfinite(wave)

@@ -2,10 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
-from spicelib import RawRead
-
-from meas.raw import match_name
+from meas.raw import RawError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -53,26 +50,6 @@ def read(path, names, complex_ok=False, min_points=1):
     if not path.is_file() or path.stat().st_size == 0:
         raise SpiceError(f"{path}: no raw file (the analysis that writes it did not run)")
     try:
-        plots = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False).plots
-    except Exception as err:  # spicelib raises many types for a bad file
-        raise SpiceError(f"{path}: unreadable raw file ({type(err).__name__}: {err})") from err
-    if len(plots) != 1:
-        raise SpiceError(f"{path}: {len(plots)} plots, expected one")
-    plot = plots[0]
-    available = list(plot.get_trace_names())
-    out = {}
-    for name in names:
-        try:
-            wave = np.asarray(plot.get_wave(match_name(name, available)))
-        except Exception as err:
-            raise SpiceError(f"{path}: vector '{name}' missing or unreadable ({err})") from err
-        if np.iscomplexobj(wave) and not complex_ok:
-            if np.any(wave.imag != 0):
-                raise SpiceError(f"{path}: vector '{name}' is complex; a real record is expected")
-            wave = wave.real
-        if wave.size < min_points:
-            raise SpiceError(f"{path}: vector '{name}' has {wave.size} points, at least {min_points} needed")
-        if not np.all(np.isfinite(wave)):
-            raise SpiceError(f"{path}: vector '{name}' is not finite")
-        out[name] = wave
-    return out
+        return read_raw(path, names, min_points=min_points, complex_ok=complex_ok)
+    except RawError as err:
+        raise SpiceError(str(err)) from None

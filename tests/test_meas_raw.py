@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -97,3 +98,20 @@ def test_cases_are_small_and_say_where_they_come_from():
         head = path.read_bytes()[:200].decode("ascii", "replace")
         if path.stat().st_size:
             assert "make_cases.py" in head or "rawwrite.py" in head or "nan:" in head, path.name
+
+
+def test_small_signal_sweep_reads_complex_only_when_asked(tmp_path):
+    # An RC low pass of 1 kohm and 159.15 nF: its pole is at 1 kHz, where the output is (1 - j)/2.
+    deck = tmp_path / "rc.cir"
+    deck.write_text("rc: low pass with its pole at 1 kHz\nvin in 0 dc 0 ac 1\nr1 in out 1k\nc1 out 0 159.155n\n"
+                    ".control\nac lin 3 500 1.5k\nwrite rc.raw v(out)\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rec = read_raw(tmp_path / "rc.raw", ["frequency", "v(out)"], complex_ok=True)
+    assert rec["frequency"].real == pytest.approx([500, 1000, 1500])
+    assert rec["v(out)"].dtype == np.complex128
+    assert rec["v(out)"][1] == pytest.approx(0.5 - 0.5j, abs=1e-4)
+    with pytest.raises(RawError, match="is complex"):
+        read_raw(tmp_path / "rc.raw", ["v(out)"])
+    frequency = read_raw(tmp_path / "rc.raw", ["frequency"])["frequency"]
+    assert frequency.dtype == np.float64 and frequency[0] == pytest.approx(500)

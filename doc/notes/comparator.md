@@ -141,15 +141,17 @@ the limit. Attempt 4 aims at the reset switches' share (fourth line of the fit) 
 
 ## Results
 
-Schematic, the design of attempt 4 on the 70-strobe ramp: `signoff sim signoff/transresistor.toml compos
---corner C --samples 10` on 2026-12-25, and the same figures in the whole sign-off of the CI run named in the
-README. Every sample gave a value at every corner.
+Schematic, the design of attempt 4 on the 36-strobe ramp, in the whole sign-off of `.ci/run` on a clean clone of
+commit 23ed8eb. Every sample gave a value at every corner.
 
 | corner | samples with a value | trip point, range | mean | sigma | kick_diff_mv | kick_pins_mv | tdec_ns | xwin_v | idle_ua |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_1p08V_0C | 10 of 10 | -1.77 to 1.78 mV | -0.02 mV | 1.15 mV | 0.04-0.08 | 0.24-0.29 | 43-47 | 1.078-1.078 | 0.000-0.000 |
-| tt_1p20V_27C | 10 of 10 | -1.70 to 2.27 mV | 0.34 mV | 1.24 mV | 0.13-0.18 | 0.22-0.28 | 41-46 | 1.197-1.198 | 0.001-0.001 |
-| ff_1p32V_85C | 10 of 10 | -1.39 to 3.53 mV | 1.02 mV | 1.47 mV | 0.29-0.35 | 0.25-0.32 | 71-77 | 1.292-1.294 | 0.021-0.025 |
+| ss_1p08V_0C | 10 of 10 | -1.87 to 1.76 mV | 0.06 mV | 1.20 mV | 0.04-0.10 | 0.23-0.32 | 42-50 | 1.078-1.078 | 0.000-0.000 |
+| tt_1p20V_27C | 10 of 10 | -1.81 to 2.41 mV | 0.41 mV | 1.33 mV | 0.13-0.18 | 0.21-0.28 | 41-46 | 1.197-1.198 | 0.001-0.001 |
+| ff_1p32V_85C | 10 of 10 | -1.35 to 3.59 mV | 1.05 mV | 1.46 mV | 0.29-0.37 | 0.23-0.34 | 71-77 | 1.292-1.294 | 0.021-0.025 |
+
+On the 70-strobe ramp (CI run of b780a85) the sigmas were 1.15, 1.24 and 1.47 mV and the means -0.02, 0.34 and
+1.02 mV, in the same order.
 
 Rows: `comp_offset` (sigma at most 1.7 mV), `comp_trip` (mean within ±1.7 mV) and `comp_kick` (every sample at
 most 0.5 mV) are met at all three corners. The crossings are in `doc/notes/crossings.md`.

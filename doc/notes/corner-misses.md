@@ -1,7 +1,7 @@
 # First run at the extreme corners: two rows missed
 
 `signoff run signoff/transresistor.toml` on 2026-12-25, schematic, the first run with the ss and ff corners on the
-whole design. Both rows stand on the pending list; neither is mended yet.
+whole design. Both rows then went on the pending list; the outcome is at the end.
 
 **`dac_droop` at ff_1p32V_85C: 0.457 LSB (limit 0.25; tt 0.070, ss 0.072).** The trim DAC's current at code 63
 changes by that much while the photodiode node falls from dark to 20 uA. Heat alone raises it:
