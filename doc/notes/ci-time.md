@@ -26,6 +26,7 @@ the first file written to the last, so a run that waited for a core counts only 
 |---|---|---|---|
 | b780a85 | 1563 s | 83 s (one fault) | 1706 s |
 | 23ed8eb | 1019 s | 159 s (three faults) | 1247 s |
+| c8cd94b | 1095 s | 155 s (three faults) | 1338 s |
 
 ## What changed
 
