@@ -14,7 +14,7 @@ CORNER ?= tt_1p20V_27C
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test signoff sim clean gds rules layout-png figures
+.PHONY: all build test signoff sim clean gds rules layout-png figures flow ppg
 all: build
 
 build: build/tr_cal.vvp $(VENV)/ok rules
@@ -75,7 +75,6 @@ figures: $(VENV)/ok layout-png
 
 # SEARCH LOGIC FLOW
 # The stock ORFS run of tr_cal in build/flow, with the same figures as the flow bench.
-.PHONY: flow
 flow: $(VENV)/ok
 	$(PYTHON) flow/run.py
 
@@ -85,7 +84,6 @@ flow: $(VENV)/ok
 PPG_CORNERS := tt_1p20V_27C ss_1p08V_0C ff_1p32V_85C
 PPG_RUNS := build/signoff/transresistor.sim.model/spec/model
 
-.PHONY: ppg
 ppg: build
 	@mkdir -p build/ppg
 	@for c in $(PPG_CORNERS); do \

@@ -56,8 +56,8 @@ Review of the plan
        comparator's trip ramp cut to 70 strobes after a run of 2104 s, and the configurations run side by side.
        When the model, logic and flow benches came in, the ramp was cut to 36 strobes at a 10 ns step limit and
        the whole-circuit runs took a 50 ns step limit.
-     - CI wall time printed by ``.ci/run`` (1706 s at b780a85, 1247 s at 23ed8eb with every row built), and
-       CPU by bench in ``doc/notes/ci-time.md``.
+     - CI wall time printed by ``.ci/run`` (1706 s at b780a85; 1247 s at 23ed8eb and 1338 s at c8cd94b with every
+       row built), and CPU by bench in ``doc/notes/ci-time.md``.
    * - R9. Short benches held code 32 only.
      - moderate
      - ``{code}`` is a deck parameter set through kit buffers.

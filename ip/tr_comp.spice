@@ -40,9 +40,9 @@ Xm6 xn xp vss vss sg13_lv_nmos w=8u l=0.5u ng=4          ; the same
 * L 0.5, four times a minimum switch's area: the minimum switches' threshold scatter (28 mV) put about 0.4 mV
 * of the offset sigma at ff.
 Xs1 dp ck_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1     ; minimum W: little channel charge at the release
-Xs2 dn ck_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-Xs3 xp ck_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-Xs4 xn ck_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+Xs2 dn ck_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1     ; the same
+Xs3 xp ck_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1     ; the same
+Xs4 xn ck_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1     ; the same
 
 * OUTPUT INVERTERS
 * A weak NMOS puts the threshold near 0.7 V, above the common-mode rise before regeneration.

@@ -12,8 +12,7 @@ TYPICAL = "tt_1p20V_27C"
 # What a bench simulates where the first run uses the drawn blocks' extractions: it holds the core and the DAC
 # unless named here.
 SOURCE = {
-    "compos": "comparator, schematic",
-    "biasstart": "bias, schematic",
+    "compos": "comparator and bias, schematic",
     "model": "model against the extracted front end",
     "logic": "RTL in Icarus",
     "flow": "routed logic, flow's extraction",

@@ -47,7 +47,7 @@ the integrator connects. The pins of the pair:
 | vout | analog output | to the ADC's sampling capacitor (2 pF) and the comparator |
 | vref | analog input | dark-level target of the search (0.1455 V in every bench, through 1 kohm with 2 pF) |
 | clk | input | 1 MHz search clock (to tr_cal) |
-| rst_n | input | asynchronous reset of tr_cal, active low; the search starts when it is released |
+| rst_n | input | reset of tr_cal, active low, asserted asynchronously; its release must be synchronous to clk (a reset synchroniser), as the flow's constraints time it; the search starts when it is released |
 | done | output | high when the trim code holds |
 | cmp_clk, cmp, d0..d5, dh | internal | strobe, decision, trim code and half-LSB bit between tr_cal and tr_top, through kit buffers |
 
@@ -89,8 +89,8 @@ Dark level less vref before trim (code 32) and after calibration, 10 mismatch sa
 The table gives each row of the sign-off with its limit, the least and greatest value over the corners and
 mismatch samples it runs at, and the value at tt_1p20V_27C (a range where the row takes several states or samples there). In the CI
 run the drawn blocks, tr_core and tr_trimdac, are simulated from their capacitance extraction wherever a bench
-holds them, and tr_bias, tr_comp and the kit buffers are schematics. The comparator and bias rows run those
-blocks alone. The schematic column is a separate run of the small-signal and dc benches with every block a
+holds them, and tr_bias, tr_comp and the kit buffers are schematics. The comparator rows run the comparator
+alone, with the bias and a copy of the core's output stage. The schematic column is a separate run of the small-signal and dc benches with every block a
 schematic (`signoff sim signoff/transresistor.toml dc ac noise psrr loop step settle --schematic --samples 0`,
 at the three corners, on the same circuits). signoff's own tables call every row of the models configuration
 "on the schematic"; its run folders' `cells.spice` show tr_core and tr_trimdac extracted by Magic. The tables
@@ -112,7 +112,7 @@ left out, so the clocked comparator's noise is not in it.
 | Bias start-up and calibration done, clock cycles from power-up, with 20 mV p-p 100 kHz square ripple on VDD | `cal_cycles` | ≤ 64 | cycles | core and DAC extracted | 59 / 59 / 59 | not run |
 | Supply current with 10 uA input, typical corner | `supply_current` | ≤ 100 | uA | core and DAC extracted | 59.01 / 59.01 / 59.01 | not run |
 | Phase margin of the transresistor's feedback loop at 1 uA and 20 uA | `phase_margin` | ≥ 50 | deg | core and DAC extracted | 77.57 / 78.87 to 87.16 / 88.68 | 77.28 / 78.55 to 86.62 / 88.2 |
-| Beta-multiplier bias within 5% of its final current, us after VDD reaches 90% (0 if earlier), 1 us and 100 us ramps | `bias_startup` | ≤ 10 | us | bias, schematic | 0 / 0 to 5.118 / 5.725 | not run |
+| Beta-multiplier bias within 5% of its final current, us after VDD reaches 90% (0 if earlier), 1 us and 100 us ramps | `bias_startup` | ≤ 10 | us | core and DAC extracted | 0 / 0 to 5.118 / 5.725 | not run |
 | Model's gain against the transistors' at the same corner, magnitude of the difference | `model_gain` | ≤ 3 | % | model against the extracted front end | 0.006629 / 0.006629 / 0.007954 | not run |
 | Failures of the self-checking search-logic bench | `logic_bench` | ≤ 0 |  | RTL in Icarus | 0 / 0 / 0 | not run |
 | Target trim codes searched and checked by the logic bench | `logic_codes` | ≥ 64 |  | RTL in Icarus | 64 / 64 / 64 | not run |
@@ -127,13 +127,13 @@ left out, so the clocked comparator's noise is not in it.
 | R3: dark level at code 32 less the fixed vref, in LSB (trim range kept for mismatch and margin) | `dark_mid` | ≥ -20, ≤ 20 | LSB | core and DAC extracted | -10.79 / 0.1326 / 17.37 | -10.79 / 0.1339 / 17.39 |
 | R3: distance of the calibrated code from either end of the trim range, every mismatch sample | `trim_margin` | ≥ 3 | LSB | core and DAC extracted | 13 / 30 to 31 / 31 | not run |
 | R4: output step of one trim LSB (the half-LSB centring then leaves at most 1.25 mV) | `lsb` | ≤ 2.5 | mV | core and DAC extracted | 1.397 / 1.561 / 1.933 | 1.397 / 1.561 / 1.933 |
-| R4: comparator offset sigma, input pair and latch together, fixed-seed mismatch | `comp_offset` | sigma: ≤ 1.7 | mV | comparator, schematic | 1.199 / 1.325 / 1.461 | not run |
-| D2: mean in-circuit trip point with inp on the output stage; its systematic part within one sigma budget | `comp_trip` | mean: ≥ -1.7, ≤ 1.7 | mV | comparator, schematic | 0.05559 / 0.405 / 1.054 | not run |
-| D2: differential kick at the pair's gates from the strobe edge to the decision, every sample | `comp_kick` | ≤ 0.5 | mV | comparator, schematic | 0.0405 / 0.1266 to 0.1831 / 0.3656 | not run |
+| R4: comparator offset sigma, input pair and latch together, fixed-seed mismatch | `comp_offset` | sigma: ≤ 1.7 | mV | comparator and bias, schematic | 1.199 / 1.325 / 1.461 | not run |
+| D2: mean in-circuit trip point with inp on the output stage; its systematic part within one sigma budget | `comp_trip` | mean: ≥ -1.7, ≤ 1.7 | mV | comparator and bias, schematic | 0.05559 / 0.405 / 1.054 | not run |
+| D2: differential kick at the pair's gates from the strobe edge to the decision, every sample | `comp_kick` | ≤ 0.5 | mV | comparator and bias, schematic | 0.0405 / 0.1266 to 0.1831 / 0.3656 | not run |
 | R5: first strobe after the bias is within 5% of its end value | `strobe_margin` | ≥ 1 | cycles | core and DAC extracted | 26 / 27 / 28 | not run |
-| R6: bias block's end current, at least half of its typical design value (10.3 uA) | `ibias_end` | ≥ 5.1 | uA | bias, schematic | 10.22 / 12.17 to 12.17 / 14.86 | not run |
-| D5: relative change of the bias block's supply current over the relative change of VDD, 1.14 to 1.26 V at DC | `bias_supply_sens` | ≤ 0.1 | %/% | bias, schematic | 0.0724 / 0.07603 / 0.0855 | not run |
-| R6: start-up branch current at the end, at most 1% of the bias's typical design value | `startup_end` | ≤ 103 | nA | bias, schematic | 23.98 / 35.96 to 35.96 / 59.51 | not run |
+| R6: bias block's end current, at least half of its typical design value (10.3 uA) | `ibias_end` | ≥ 5.1 | uA | core and DAC extracted | 10.22 / 12.17 to 12.17 / 14.86 | not run |
+| D5: relative change of the bias block's supply current over the relative change of VDD, 1.14 to 1.26 V at DC | `bias_supply_sens` | ≤ 0.1 | %/% | core and DAC extracted | 0.0724 / 0.07603 / 0.0855 | not run |
+| R6: start-up branch current at the end, at most 1% of the bias's typical design value | `startup_end` | ≤ 103 | nA | core and DAC extracted | 23.98 / 35.96 to 35.96 / 59.51 | not run |
 | R7, R9: -3 dB bandwidth in the dark at the ends of the trim range, states the search visits | `bandwidth_dark` | ≥ 200 | kHz | core and DAC extracted | 399.3 / 433.7 to 487.3 / 511.5 | 407.7 / 441.8 to 502.9 / 527.4 |
 | R7, R9: phase margin of the transfer loop in the dark at the ends of the trim range | `phase_margin_dark` | ≥ 50 | deg | core and DAC extracted | 70.75 / 71.63 to 80.97 / 81.99 | 70.32 / 71.14 to 80.61 / 81.61 |
 | D3: overshoot of vout after a 0.5 uA photocurrent step in the dark at the ends of the trim range | `step_overshoot` | ≤ 10 | % | core and DAC extracted | 0 / 0 to 0.00502 / 0.05406 | 0 / 0 to 0.003347 / 0.0477 |

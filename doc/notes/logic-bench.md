@@ -108,7 +108,7 @@ falls at 59 us. That is the 59 cycles it reads for `cal_cycles` (limit 64 from p
 write comes after the bit clear in the same edge and wins, so a high `cmp` no longer clears bits 5 to 1. On a
 copy patched with `patch -p1`, the bench reads `failures = 1033` (of 1096 cases; the 63 that pass end on codes
 62 and 63), `codes_checked = 64` and `reset_x = 0`, so logic_bench fails. The `faults` check of `signoff run`
-was not run here.
+caught it the same way in the CI runs of 23ed8eb and c8cd94b (`logic_bench` 1033).
 
 We also ran edited copies of the RTL under `/tmp` (not kept) to see that each check bites:
 
