@@ -47,25 +47,26 @@ clean:
 	rm -rf build
 
 # LAYOUT
-# Every drawn block is built from its klayout.db script and checked by the project's own rule script.
+# Every drawn block (layout/tr_*.py) is built from its klayout.db script and checked by the project's own rule
+# script. Each KLayout run gets a temporary folder of its own: the kit's PCell library writes its preprocessed
+# modules to fixed names there, and runs that start together (fault builds, sign-off) race on them.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
-LAYOUTS := build/gds/tr_trimdac.gds build/gds/tr_core.gds
+CELLS_DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/tr_*.py))
+LAYOUTS := $(foreach c,$(CELLS_DRAWN),build/gds/$(c).gds)
+private_tmp = (tmp=$$(mktemp -d) && { TMPDIR=$$tmp $(1); rc=$$?; rm -rf $$tmp; exit $$rc; })
 
 gds: $(LAYOUTS)
 
-build/gds/tr_trimdac.gds: layout/tr_trimdac.py layout/sg13.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
-
-build/gds/tr_core.gds: layout/tr_core.py layout/sg13.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<
+build/gds/%.gds: layout/%.py layout/sg13.py
+	@$(call private_tmp,KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $<)
 
 rules: $(LAYOUTS)
-	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+	@$(call private_tmp,$(PYTHON_EXE) layout/rules.py $(LAYOUTS))
 
 layout-png: $(LAYOUTS)
-	$(PYTHON_EXE) layout/png.py build/gds/tr_trimdac.gds doc/tr_trimdac_layout.png
-	$(PYTHON_EXE) layout/png.py build/gds/tr_core.gds doc/tr_core_layout.png
+	@for c in $(CELLS_DRAWN); do \
+	  $(call private_tmp,$(PYTHON_EXE) layout/png.py build/gds/$$c.gds doc/$${c}_layout.png) || exit 1; done
 
 # DATASHEET CURVES
 # Drawn from the run folders of a whole sign-off of transresistor (make signoff, or RUN=... of another clone).
