@@ -12,9 +12,9 @@ xcadc vout 0 cap_cmim w=36u l=36u
 vctl ctl 0 dc {iin_ua} ac 1
 
 * DAC STAND-IN
-* Eight units on a one-unit diode sink 8 x ibdac, about 4 uA, which is the DAC's current at code 32.
-xref ibdac ibdac 0 0 sg13_lv_nmos w=4u l=32u ng=1
-xsink iin ibdac 0 0 sg13_lv_nmos w=32u l=32u ng=8
+* Thirty-two units on a sixteen-unit diode sink 2 x ibdac, about 3.9 uA, which is the DAC's current at code 32.
+xref ibdac ibdac 0 0 sg13_lv_nmos w=64u l=32u ng=16
+xsink iin ibdac 0 0 sg13_lv_nmos w=128u l=32u ng=32
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 dac: trim DAC alone, fed by the bias block, its output held at {viout} as the core's regulated node holds it
-* Figures: ilsb_na (code 63 current / 63), gain (ilsb_na over a quarter of the reference current),
+* Figures: ilsb_na (code 63 current / 63), gain (ilsb_na over a sixteenth of the reference current),
 * step63_lsb (code-63 current change for iout +-5 mV, in LSB),
 * leak0_na (code 0), half_lsb (half cell alone), dnl32_lsb (step 31 -> 32 less one LSB),
 * settle_ns (31 <-> 32, to 1/4 LSB, the slower edge).
@@ -42,7 +42,7 @@ dc vout -0.005 0.005 0.005
 let i63 = -i(vout)
 let ilsb = i63[1]/63
 let ilsb_na = ilsb*1e9
-let gain = ilsb/(i(vref)[1]/4)
+let gain = ilsb/(i(vref)[1]/16)
 let step63_lsb = abs(i63[2] - i63[0])/ilsb
 echo "ilsb_na = $&ilsb_na"
 echo "gain = $&gain"

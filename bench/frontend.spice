@@ -1,5 +1,6 @@
 frontend: power-up, dark-level search and 0 to 20 uA of the whole front end with its logic
-* Figures: cal_cycles, offset_raw_mv, offset_cal_mv, span_mv, strobe_margin_cycles, trim_margin_lsb, code, half
+* Figures: cal_cycles, offset_raw_mv, offset_cal_mv, span_mv, strobe_margin_cycles, trim_margin_lsb,
+* dac_margin_cycles, raw_margin_cycles, dac_lag_lsb, code, half
 .param code = 32
 .param half = 0
 .param rip_delay = 0
@@ -26,11 +27,16 @@ vrip vsrc vramp pulse(-10m 10m {rip_delay} 5n 5n 4.995u 10u)
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 vrst rst_n 0 pwl(0 0 2.5u 0 2.501u {vdd})
 
+* THERMAL VOLTAGE
+* A bench node for the post script, which bounds the DAC's current error by the gate line's lag over UT.
+but ut 0 v='8.617333e-5*(temper + 273.15)'
+
 * PHOTOCURRENT
 * Dark until the search is done (about 60 us), then 20 uA from 70 us.
 vctl ctl 0 pwl(0 0 70u 0 70.1u 20)
 
 .save v(vddp) v(vout) v(vrefp) v(done) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dh) v(xtop.xbias.rb)
++ v(xtop.ibdac) v(ut)
 .control
 set num_threads=1
 tran 50n 90u
@@ -41,6 +47,8 @@ let vref = v(vrefp)
 * Read from the drop across the multiplier's rsil resistor. Only its settling is used, so the divisor need not
 * match the resistor's size or corner.
 let ibias = v(xtop.xbias.rb)/29.1e3
-write frontend.raw vdd v(vout) vref v(done) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dh) ibias
+let ibdac = v(xtop.ibdac)
+let ut = v(ut)
+write frontend.raw vdd v(vout) vref v(done) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dh) ibias ibdac ut
 .endc
 .end

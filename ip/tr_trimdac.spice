@@ -15,18 +15,33 @@ Xs2 m2 vbn vss vss sg13_lv_nmos w=4u l=32u ng=1
 
 .subckt tr_trimdac vdd vss iout d0 d1 d2 d3 d4 d5 dh ibdac
 
-* REFERENCE
-* Four unit devices take 500 nA from the bias block: ILSB = 125 nA.
+* HALF-LSB CELL
+Xh iout dh ibdac vdd vss tr_trimdac_half
+
+* REFERENCE AND CELLS
+* Sixteen unit diodes take 1.96 uA from the bias block, so ILSB = 122 nA. Four units fed 0.49 uA left the ~50 pF
+* gate line 3.3 us to close, and the first decision met it 1.4 LSB short at ss 1.08 V 85 C. Sixteen give four
+* times the gm for a fifth more gate capacitance, and divide the reference's noise at high codes by two.
+* The instances below are written by `python3 ip/tr_trimdac_gen.py`.
+* CELLS BEGIN
+* Reference, 16 unit diodes
 Xr0 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
 Xr1 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
 Xr2 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
 Xr3 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr4 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr5 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr6 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr7 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr8 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr9 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr10 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr11 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr12 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr13 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr14 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
+Xr15 ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1
 
-* HALF-LSB CELL
-Xh iout dh ibdac vdd vss tr_trimdac_half
-
-* The cell instances below are written by `python3 ip/tr_trimdac_gen.py`.
-* CELLS BEGIN
 * Bit 0, 1 unit
 X0_0 iout d0 ibdac vdd vss tr_trimdac_cell
 

@@ -1,14 +1,19 @@
 #!/usr/bin/env python3
-# Writes the cell instances of ip/tr_trimdac.spice between its CELLS markers; the rest of the file is hand-written.
+# Writes the reference diodes and the cell instances of ip/tr_trimdac.spice between its CELLS markers; the rest
+# of the file is hand-written.
 from pathlib import Path
 
 NETLIST = Path(__file__).with_name("tr_trimdac.spice")
 BEGIN = "* CELLS BEGIN\n"
 END = "* CELLS END\n"
+REFERENCE_UNITS = 16
 
 
 def cells():
-    lines = []
+    lines = [f"* Reference, {REFERENCE_UNITS} unit diodes\n"]
+    for unit in range(REFERENCE_UNITS):
+        lines.append(f"Xr{unit} ibdac ibdac vss vss sg13_lv_nmos w=4u l=32u ng=1\n")
+    lines.append("\n")
     for bit in range(6):
         units = 2 ** bit
         lines.append(f"* Bit {bit}, {units} unit{'s' if units > 1 else ''}\n")

@@ -23,25 +23,26 @@ VSS_X = -0.91  # over the tile's substrate tie
 VBN_X = 16.0
 TRUNKS = ["vss", "ibdac"] + LINES
 
-# ARRAY: 4 x 18 active tiles inside one ring of dummies
+# ARRAY: 4 x 22 active tiles inside one ring of dummies
 COLUMNS = 6
-ROWS = 20
+ROWS = 24
 ORIGIN = (1.5, 0.8)
 
 
 def floorplan():
     # Point-symmetric pairs about the centre, so every bit of two or more units is common-centroid. The reference
-    # takes the four centre tiles, and bit 0, the half cell and one dummy sit around them.
+    # takes the sixteen centre tiles (four rows across the inner columns), and bit 0, the half cell and one dummy
+    # sit next to it.
     inner_columns, inner_rows = COLUMNS - 2, ROWS - 2
     plan = {}
     centre_column, centre_row = inner_columns // 2, inner_rows // 2
-    for c in (centre_column - 1, centre_column):
-        for r in (centre_row - 1, centre_row):
+    for c in range(inner_columns):
+        for r in range(centre_row - 2, centre_row + 2):
             plan[(c, r)] = ("ref", None)
-    plan[(centre_column - 1, centre_row - 2)] = ("half_bottom", "dh")
-    plan[(centre_column, centre_row - 2)] = ("half_top", "dh")
-    plan[(centre_column - 1, centre_row + 1)] = ("unit", "d0")
-    plan[(centre_column, centre_row + 1)] = ("dummy", None)
+    plan[(centre_column - 1, centre_row - 3)] = ("half_bottom", "dh")
+    plan[(centre_column, centre_row - 3)] = ("half_top", "dh")
+    plan[(centre_column - 1, centre_row + 2)] = ("unit", "d0")
+    plan[(centre_column, centre_row + 2)] = ("dummy", None)
 
     def mirror(position):
         return (inner_columns - 1 - position[0], inner_rows - 1 - position[1])

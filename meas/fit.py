@@ -67,6 +67,26 @@ def window_mean(t, y, t_end, width):
     return float(np.trapezoid(yw, tw) / width)
 
 
+
+def centred_means(t, y, width, centres):
+    """(1/width) * integral of y dt over [c - width/2, c + width/2] for each centre c."""
+    t, y = _as_record(t, y, 2)
+    if not width > 0:
+        raise MeasError(f"window width {width} is not positive")
+    centres = np.asarray(centres, dtype=np.float64)
+    if centres.size == 0:
+        raise MeasError("no window centres")
+    _inside(t, float(centres.min()) - width / 2, float(centres.max()) + width / 2, "mean windows")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
+
+    def integral(x):
+        # exact for the piecewise-linear record: the area up to the sample before x, plus a trapezoid to x
+        i = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
+        yx = np.interp(x, t, y)
+        return area[i] + (x - t[i]) * (y[i] + yx) / 2
+
+    return (integral(centres + width / 2) - integral(centres - width / 2)) / width
+
 def last_period_mean(t, y, period):
     """Time mean of y over the last whole period of the record."""
     t = np.asarray(t, dtype=np.float64)

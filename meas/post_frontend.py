@@ -1,17 +1,23 @@
 """Power-up, calibration and span of the frontend bench.
 
 Every mean is taken over one whole ripple period, so the square ripple averages out.
+
+The trim DAC's settling is read from its gate line. A MOS's gm/ID never exceeds 1/UT, so a line within
+UT*ln(1 + 1/128) of its end value holds every unit's current within 1/128 of its end value, which is 1/4 LSB of
+the DAC's current at code 32.
 """
 
 import math
 import sys
+
+import numpy as np
 
 if __package__ in (None, ""):  # run as a file: python3 meas/post_frontend.py
     from pathlib import Path
     sys.path[0] = str(Path(__file__).resolve().parent.parent)
 
 from meas import MeasError, cli
-from meas.fit import crossings, first_at_or_above, settle_time, value_at, window_mean
+from meas.fit import centred_means, crossings, first_at_or_above, settle_time, value_at, window_mean
 from meas.raw import check_time, read_raw
 
 BENCH = "frontend"
@@ -19,6 +25,9 @@ BITS = [f"d{i}" for i in range(6)]
 SETTLE_BAND = 1e-3   # V, dark level
 BIAS_BAND = 0.05     # share of the end current
 CYCLE_TOL = 1e-6     # a count this close to whole is not rounded up
+DAC_CODE = 32        # code held before the first strobe
+DAC_BAND_LSB = 0.25
+GRID_STEP = 20e-9    # s, centres of the DAC line's one-period means
 
 
 def logic_level(t, v, t0, vdd, name):
@@ -37,7 +46,7 @@ def measure(argv=None):
     p.add_argument("--ripple-period", type=float, default=10e-6, help="VDD ripple period, s (10e-6)")
     p.add_argument("--tstep", type=float, required=True, help="time of the 0 -> 20 uA photocurrent step, s")
     args = p.parse_args(argv)
-    names = ["time", "v(vdd)", "v(vout)", "v(vref)", "v(done)", "v(cmp_clk)", "v(dh)", "ibias"]
+    names = ["time", "v(vdd)", "v(vout)", "v(vref)", "v(done)", "v(cmp_clk)", "v(dh)", "ibias", "ibdac", "ut"]
     names += [f"v({b})" for b in BITS]
     rec = read_raw(cli.raw_path(args, BENCH), names)
     t = check_time(rec["time"])
@@ -82,6 +91,25 @@ def measure(argv=None):
     t_bias = settle_time(t[before], ibias[before], i_end, BIAS_BAND * abs(i_end))
     strobe_margin = math.floor((t_s1 - t_bias) / cycle + CYCLE_TOL)
 
+    # DAC LINE
+    # One-period means of the gate line centred on a grid from power-up to the step, against the last period
+    # before the step.
+    line_end = window_mean(t, rec["ibdac"], tstep, ripple)
+    ut = window_mean(t, rec["ut"], tstep, ripple)
+    if not 0.02 < ut < 0.04:
+        raise MeasError(f"thermal voltage {ut:.4g} V is outside 0.02 to 0.04 V: no temperature in the record")
+    band = ut * math.log(1 + DAC_BAND_LSB / DAC_CODE)
+    first, last = t_pu + ripple / 2, tstep - ripple / 2
+    if not first < t_s1 < last:
+        raise MeasError(f"first strobe at {t_s1:.6g} s lies outside the DAC line's window [{first:.6g}, {last:.6g}] s")
+    grid = np.arange(first, last, GRID_STEP)
+    line = centred_means(t, rec["ibdac"], ripple, grid)
+    t_dac = settle_time(grid, line, line_end, band)
+    dac_margin = math.floor((t_s1 - t_dac) / cycle + CYCLE_TOL)
+    raw_margin = math.floor((t_s1 - ripple - t_dac) / cycle + CYCLE_TOL)
+    line_s1 = centred_means(t, rec["ibdac"], ripple, [t_s1])[0]
+    dac_lag = DAC_CODE * math.expm1(abs(line_s1 - line_end) / ut)
+
     # CODE AND SPAN
     code = sum(logic_level(t, rec[f"v({b})"], tstep, vdd_final, b) << i for i, b in enumerate(BITS))
     half = logic_level(t, rec["v(dh)"], tstep, vdd_final, "dh")
@@ -96,6 +124,9 @@ def measure(argv=None):
         ("span_mv", span * 1e3),
         ("strobe_margin_cycles", int(strobe_margin)),
         ("trim_margin_lsb", min(code, 63 - code)),
+        ("dac_margin_cycles", int(dac_margin)),
+        ("raw_margin_cycles", int(raw_margin)),
+        ("dac_lag_lsb", dac_lag),
         ("code", code),
         ("half", half),
     ]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.fit import (best_fit_line, crossings, first_at_or_above, last_period_mean, linearity_pct_fs,
+from meas.fit import (best_fit_line, centred_means, crossings, first_at_or_above, last_period_mean, linearity_pct_fs,
                       settle_time, sine_fit, value_at, window_mean)
 
 F = 100e3                 # ripple frequency, Hz
@@ -223,3 +223,38 @@ def test_value_at():
     assert value_at(t, np.array([0, 10, 30.0]), 1.5) == pytest.approx(20.0)
     with pytest.raises(MeasError):
         value_at(t, t, 2.5)
+
+
+# CENTRED MEANS
+
+def test_centred_means_of_a_ramp_are_its_values():
+    t = np.array([0.0, 0.3, 1.1, 2.0, 3.7, 5.0])
+    y = 2.0 * t - 1.0
+    centres = np.array([0.5, 1.0, 2.6, 4.5])
+    assert centred_means(t, y, 1.0, centres) == pytest.approx(2.0 * centres - 1.0, abs=1e-12)
+
+
+def test_centred_means_of_square_ripple_over_a_whole_period():
+    t = np.linspace(0.0, 40e-6, 40001)
+    y = 0.5 + np.where((t % 10e-6) < 5e-6, 0.01, -0.01)
+    means = centred_means(t, y, 10e-6, [7.3e-6, 12.0e-6, 30.05e-6])
+    assert means == pytest.approx([0.5, 0.5, 0.5], abs=5e-6)   # each edge is one 1 ns step
+
+
+def test_centred_means_of_an_exponential():
+    tau, width = 2e-6, 10e-6
+    t = np.linspace(0.0, 60e-6, 60001)
+    y = 1.0 - np.exp(-t / tau)
+    c = 20e-6
+    want = 1.0 - np.exp(-c / tau) * tau / width * (np.exp(width / 2 / tau) - np.exp(-width / 2 / tau))
+    assert centred_means(t, y, width, [c])[0] == pytest.approx(want, rel=1e-7)
+
+
+def test_centred_means_refuse_windows_outside_the_record():
+    t = np.linspace(0.0, 10.0, 11)
+    with pytest.raises(MeasError, match="outside the record"):
+        centred_means(t, t, 2.0, [0.5])
+    with pytest.raises(MeasError, match="outside the record"):
+        centred_means(t, t, 2.0, [9.5])
+    with pytest.raises(MeasError, match="not positive"):
+        centred_means(t, t, 0.0, [5.0])

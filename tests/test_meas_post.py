@@ -185,7 +185,8 @@ def pulses(t, edges, level):
 
 def frontend_record(path, *, code=45, half=1, t_done=27e-6, t_dark=None, strobes=None, raw_offset=25e-3,
                     cal_offset=0.3e-3, tau_dark=2e-6, t_bias_on=5e-6, span=0.32, t_stop=90e-6,
-                    tstep=70e-6, done_glitch=True, t_bits=26e-6, done_drop=None):
+                    tstep=70e-6, done_glitch=True, t_bits=26e-6, done_drop=None, line_on=1.5e-6, tau_line=1e-6,
+                    ut=0.0259):
     """A synthetic frontend record; its figures follow from the arguments (see expected())."""
     strobes = [20.3e-6, 21.3e-6, 22.1e-6, 23.3e-6, 24.3e-6, 25.3e-6] if strobes is None else strobes
     t_dark = t_done if t_dark is None else t_dark      # the dark level's last step, then its decay
@@ -206,6 +207,9 @@ def frontend_record(path, *, code=45, half=1, t_done=27e-6, t_dark=None, strobes
     ibias = np.where(t < t_bias_on, 0.0, 20e-6 * (1 - np.exp(-(t - t_bias_on) / 1e-6)))
     vec = {"time": ("time", t), "v(vdd)": ("voltage", vdd), "v(vout)": ("voltage", vout),
            "v(vref)": ("voltage", vref), "i(ibias)": ("current", ibias)}
+    line = LINE_END - LINE_STEP * np.exp(-np.maximum(t - line_on, 0) / tau_line) + 0.5e-3 * ripple
+    vec["ibdac"] = ("voltage", line)
+    vec["ut"] = ("voltage", np.full_like(t, ut))
     vec["v(cmp_clk)"] = ("voltage", pulses(t, [(s, s + 0.5e-6) for s in strobes], VDD))
     glitch = [(2e-6, 2.2e-6)] if done_glitch else []
     high = [(t_done, 2 * t_stop)] if done_drop is None else [(t_done, done_drop[0]), (done_drop[1], 2 * t_stop)]
@@ -217,8 +221,12 @@ def frontend_record(path, *, code=45, half=1, t_done=27e-6, t_dark=None, strobes
     write_raw(path, vec, title="frontend: synthetic record")
 
 
+LINE_END, LINE_STEP = 0.35, 0.05                               # DAC gate line, V
+
+
 def expected(code=45, half=1, t_done=27e-6, t_dark=None, done_drop=None, strobes=None, raw_offset=25e-3,
-             cal_offset=0.3e-3, tau_dark=2e-6, t_bias_on=5e-6, span=0.32, **_):
+             cal_offset=0.3e-3, tau_dark=2e-6, t_bias_on=5e-6, span=0.32, line_on=1.5e-6, tau_line=1e-6,
+             ut=0.0259, **_):
     t_dark = t_done if t_dark is None else t_dark
     s1 = (strobes or [20.3e-6])[0] + EDGE / 2                  # cmp_clk crosses VDD/2 mid-edge
     t_pu = 0.9 * 5e-6                                           # vdd ramps to 1.2 V in 5 us
@@ -226,6 +234,11 @@ def expected(code=45, half=1, t_done=27e-6, t_dark=None, done_drop=None, strobes
     t_bias = t_bias_on + 1e-6 * math.log(20)                    # within 5%
     # what is left of the 20 mV decay, as a mean over [60, 70] us: (1/Tr) * integral
     tail = 20e-3 * tau_dark / 10e-6 * (math.exp(-(60e-6 - t_dark) / tau_dark) - math.exp(-(70e-6 - t_dark) / tau_dark))
+    # a 10 us mean centred on c lags the line by LINE_STEP*exp(-(c - line_on)/tau)*(2 tau/W)*sinh(W/(2 tau))
+    spread = 2 * tau_line / 10e-6 * math.sinh(10e-6 / (2 * tau_line))
+    band = ut * math.log(1 + 1 / 128)
+    t_dac = line_on + tau_line * math.log(LINE_STEP * spread / band)
+    lag_s1 = LINE_STEP * math.exp(-(s1 - line_on) / tau_line) * spread
     return {
         "cal_cycles": math.ceil((max((done_drop or [0, t_done])[1] + EDGE / 2, t_settle) - t_pu) / 1e-6),
         "offset_raw_mv": raw_offset * 1e3,
@@ -233,6 +246,9 @@ def expected(code=45, half=1, t_done=27e-6, t_dark=None, done_drop=None, strobes
         "span_mv": (span - tail) * 1e3,
         "strobe_margin_cycles": math.floor((s1 - t_bias) / 1e-6),
         "trim_margin_lsb": min(code, 63 - code),
+        "dac_margin_cycles": math.floor((s1 - t_dac) / 1e-6),
+        "raw_margin_cycles": math.floor((s1 - 10e-6 - t_dac) / 1e-6),
+        "dac_lag_lsb": 32 * math.expm1(lag_s1 / ut),
         "code": code,
         "half": half,
     }
@@ -246,6 +262,8 @@ FRONTEND_CASES = {
     "high_code": {"code": 60},
     "late_bias": {"t_bias_on": 18e-6, "strobes": [20.3e-6, 21.1e-6, 22.3e-6]},  # margin -1 cycle
     "slow_dark": {"tau_dark": 5e-6, "span": 0.25},
+    "slow_dac_line": {"tau_line": 3e-6, "line_on": 1e-6},     # settles at 18.8 us, 1.5 us before the strobe
+    "hot_dac_line": {"ut": 0.0307},                             # 85 C: a wider band, earlier settling
 }
 
 
@@ -256,10 +274,12 @@ def test_frontend_synthetic_record(tmp_path, case):
     figs = figures_of("frontend", "--tstep", 70e-6, run_dir=tmp_path)
     want = expected(**kw)
     assert set(figs) == set(want)
-    for name in ("cal_cycles", "strobe_margin_cycles", "trim_margin_lsb", "code", "half"):
+    for name in ("cal_cycles", "strobe_margin_cycles", "trim_margin_lsb", "code", "half", "dac_margin_cycles",
+                 "raw_margin_cycles"):
         assert figs[name] == want[name], name
     for name in ("offset_raw_mv", "offset_cal_mv", "span_mv"):
         assert figs[name] == pytest.approx(want[name], abs=1e-4), name
+    assert figs["dac_lag_lsb"] == pytest.approx(want["dac_lag_lsb"], rel=1e-3, abs=1e-9)
 
 
 def test_frontend_expected_values_are_what_they_say():
@@ -270,6 +290,10 @@ def test_frontend_expected_values_are_what_they_say():
     assert nominal["strobe_margin_cycles"] == 12
     assert expected(**FRONTEND_CASES["late_bias"])["strobe_margin_cycles"] == -1
     assert nominal["trim_margin_lsb"] == 18 and expected(code=10)["trim_margin_lsb"] == 10
+    slow = expected(**FRONTEND_CASES["slow_dac_line"])
+    assert (nominal["dac_margin_cycles"], nominal["raw_margin_cycles"]) == (10, 0)
+    assert (slow["dac_margin_cycles"], slow["raw_margin_cycles"]) == (1, -9)
+    assert nominal["dac_lag_lsb"] < 1e-4 < 0.1 < slow["dac_lag_lsb"] < 0.2
 
 
 FRONTEND_FAILS = {
@@ -279,6 +303,7 @@ FRONTEND_FAILS = {
     "strobe_before_powerup_window": ({"strobes": [12e-6, 13e-6]}, "before power-up"),
     "no_strobe": ({"strobes": [95e-6]}, "no strobe"),
     "short_after_step": ({"t_stop": 75e-6}, "span window"),
+    "no_temperature": ({"ut": 0.0}, "thermal voltage"),
 }
 
 
