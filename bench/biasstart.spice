@@ -27,6 +27,10 @@ vctl ctl 0 dc 0
 .tran 20n {tstop} uic
 .control
 set num_threads=1
+
+* The logic holds the strobe low while the bias starts.
+alterparam strobe = 0
+reset
 run
 * The bias current is taken at the ground and DAC-reference pins, so the ripple edges' charging current into
 * the PMOS gate lines, which flows through the supply pin, stays out of the settling.
@@ -35,7 +39,9 @@ let ibias = i(vis) + i(vidac)
 let istart = i(visu)
 write biasstart.raw vdd ibias istart
 
-* Supply sensitivity at DC, from the operating point at each step of the source
+* Supply sensitivity at DC, from the operating point at each step of the source, with the strobe high again
+alterparam strobe = 1
+reset
 dc vsup 1.12 1.30 0.02
 let vdd = v(vddp)
 let idd = i(vib)

@@ -21,6 +21,13 @@ vmeas iinf iinr dc 0
 .control
 set num_threads=1
 
+* STROBE LOW
+* Held high as in the fixture, the operating points at codes 60 and 63 at ss land on a second solution with the
+* photodiode node 17 mV low, which a transient leaves within 20 us (the transfer then reads 3 % FS and the droop
+* 1.2 LSB). With the strobe low they land on the settled state, and the comparator's latch is left undecided.
+alterparam strobe = 0
+reset
+
 * TRANSFER
 dc vctl 0 20 0.5
 let iph = v(ctl)*1e-6

@@ -14,8 +14,11 @@ rsup vsrc vddp 10
 xpd iin ctl photodiode
 xcadc vout 0 cap_cmim w=36u l=36u                 ; 2 pF sampling capacitor
 
-* STATIC CODE, CLOCK STOPPED
-* Levels go through the kit buffers, as the logic would drive them.
+* STATIC CODE, STROBE HIGH
+* Levels go through the kit buffers, as the logic would drive them. The strobe is held high, so the comparator
+* has decided at the operating point and holds its latch as after any strobe. With the strobe low from the
+* start, gmin stepping leaves the SR latch at its metastable point whatever .nodeset says, and it draws 29 to
+* 96 uA of crowbar current with its buffers.
 vc0 c0 0 dc {b0*vdd}
 vc1 c1 0 dc {b1*vdd}
 vc2 c2 0 dc {b2*vdd}
@@ -23,6 +26,7 @@ vc3 c3 0 dc {b3*vdd}
 vc4 c4 0 dc {b4*vdd}
 vc5 c5 0 dc {b5*vdd}
 vch ch 0 dc {half*vdd}
-vck ck 0 dc 0
+.param strobe = 1
+vck ck 0 dc {strobe*vdd}
 .include $ROOT/bench/codebuf.spice
 xcb vddp c0 c1 c2 c3 c4 c5 ch ck d0 d1 d2 d3 d4 d5 dh cmp_clk codebuf

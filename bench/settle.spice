@@ -29,7 +29,7 @@ vc2 c2 0 pwl(0 0 {tsw} 0 {tsw+1n} {b2*vdd})
 vc1 c1 0 pwl(0 0 {tsw} 0 {tsw+1n} {b1*vdd})
 vc0 c0 0 pwl(0 0 {tsw} 0 {tsw+1n} {b0*vdd})
 vch ch 0 dc 0
-vck ck 0 dc 0
+vck ck 0 dc {vdd}                      ; strobe high, as in the fixture
 xcb vddp c0 c1 c2 c3 c4 c5 ch ck d0 d1 d2 d3 d4 d5 dh cmp_clk codebuf
 
 .tran 10n 30u
