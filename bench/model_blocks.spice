@@ -1,67 +1,66 @@
-model: block simulations for the behavioural model's fit, then its PPG-like transient
-* Run by model/bench.py, which writes photocurrent.spice (vctl with the record's PWL) into the run folder.
-.param code = 32
-.param half = 0
-.include $ROOT/ip/tr_top.spice
+model_blocks: the core and the trim DAC apart on one bias block, for the behavioural model's static fit
 .include $ROOT/bench/photodiode.spice
-.include $ROOT/bench/fixture.spice
-xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
-vsup vsrc 0 dc {vdd} ac 0
-.csparam hi = {vdd}
-.include photocurrent.spice
+.include $ROOT/bench/reference.spice
+vsup vsrc 0 dc {vdd}
+rsup vsrc vddp 10
+xbias vddp 0 0 vbp vbd ibdac tr_bias
 
-* LATCH STATE
-* The comparator's clock is stopped, as after the search. Its SR latch starts in one of its two states rather
-* than at its metastable point, where the kit buffers behind it draw crowbar current.
-.nodeset v(xtop.cmpp)=0 v(xtop.cmpn)={vdd}
+* CORE WITH A DAC STAND-IN
+* The photodiode's source carries the DAC's current as well as the light, so the sweep covers every code.
+xcore vddp 0 iin vout vbp vbd y y amp amp tr_core
+xpd iin ctl photodiode
+xcadc vout 0 cap_cmim w=36u l=36u
+vctl ctl 0 dc 0
+
+* DAC WITH ITS OUTPUT HELD
+* The output is swept about the core's node level and read there afterwards. Bits are ideal levels.
+xdac vddp 0 iout d0 d1 d2 d3 d4 d5 dh ibdac tr_trimdac
+vout iout level dc 0
+vlevel level 0 dc 0.25
+vb0 d0 0 dc 0
+vb1 d1 0 dc 0
+vb2 d2 0 dc 0
+vb3 d3 0 dc 0
+vb4 d4 0 dc 0
+vb5 d5 0 dc 0
+vbh dh 0 dc 0
+.csparam hi = {vdd}
 
 .control
 set num_threads=1
 
-* TRANSFER
-dc vctl 0 20 0.5
-let iph = v(ctl)*1e-6
-write model_dc.raw iph v(vout)
-
-* DYNAMICS AT 10 UA
-alter vctl dc = 10
-ac dec 20 1k 3meg
-let zt = v(vout)*1e6
-write model_ac.raw zt
-
-* SUPPLY COUPLING AT 10 UA
-alter vctl ac = 0
-alter vsup ac = 1
-ac dec 20 1k 1meg
-let hs = v(vout)
-write model_supply.raw hs
-
-* INPUT NOISE AT 10 UA
-* ctl is 1 uA per volt, so the noise referred to vctl in V/rtHz is the input noise in uA/rtHz.
-alter vsup ac = 0
-alter vctl ac = 1
-noise v(vout) vctl dec 10 100 100k
-setplot previous
-let inoise = inoise_spectrum*1e-6
-write model_noise.raw inoise
-
-* DARK LEVELS, THEN THE PPG-LIKE RECORD
-* The transient starts at 10 uA and the light goes off by 5 us, because its operating point in the dark needed
-* source stepping at ss (about 10 s) and at 10 uA it did not. In the dark the code steps through the kit buffers
-* from 32 to 0 at 20 us, to 63 at 30 us and back to 32 at 70 us. The light comes up from 110 us. Switching
-* cells 0 to 4 leaves a tail of about 5 us (tt), hence their longer slots. An operating point at each code took
-* 8 to 17 s at ss instead.
-alter vctl dc = 10
-alter @vc5[pwl] = [ 0 $&hi 20u $&hi 20.001u 0 30u 0 30.001u $&hi ]
-alter @vc4[pwl] = [ 0 0 30u 0 30.001u $&hi 70u $&hi 70.001u 0 ]
-alter @vc3[pwl] = [ 0 0 30u 0 30.001u $&hi 70u $&hi 70.001u 0 ]
-alter @vc2[pwl] = [ 0 0 30u 0 30.001u $&hi 70u $&hi 70.001u 0 ]
-alter @vc1[pwl] = [ 0 0 30u 0 30.001u $&hi 70u $&hi 70.001u 0 ]
-alter @vc0[pwl] = [ 0 0 30u 0 30.001u $&hi 70u $&hi 70.001u 0 ]
-save v(vout) v(ctl) v(vrefs)
-tran $&tstep $&tstop
-let iph = v(ctl)*1e-6
+* CORE TRANSFER
+dc vctl 0 30 0.5
+let itotal = v(ctl)*1e-6
+let node = v(iin)
 let vr = v(vrefs)
-write model_tran.raw iph v(vout) vr
+write model_core.raw itotal v(vout) node vr
+
+* DAC AT CODES 0, 32 AND 63, THEN THE HALF CELL ALONE
+dc vlevel 0.1 0.4 0.01
+let idac = -i(vout)
+write model_dac0.raw v(level) idac
+alter vb5 dc = $&hi
+dc vlevel 0.1 0.4 0.01
+let idac = -i(vout)
+write model_dac32.raw v(level) idac
+alter vb0 dc = $&hi
+alter vb1 dc = $&hi
+alter vb2 dc = $&hi
+alter vb3 dc = $&hi
+alter vb4 dc = $&hi
+dc vlevel 0.1 0.4 0.01
+let idac = -i(vout)
+write model_dac63.raw v(level) idac
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+alter vb4 dc = 0
+alter vb5 dc = 0
+alter vbh dc = $&hi
+dc vlevel 0.1 0.4 0.01
+let idac = -i(vout)
+write model_dachalf.raw v(level) idac
 .endc
 .end

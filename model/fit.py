@@ -32,10 +32,10 @@ def fit_transfer(current, vout, full_scale, degree=3):
         float(np.max(np.abs(residual)))
 
 
-def fit_dark_codes(dark0, dark32, dark63):
-    """(LSB, bow) of VD(n) = VD32 + (LSB + bow)*(n - 32) + bow*(n - 32)^2 through codes 0, 32 and 63."""
-    lsb = (dark63 - dark0) / 63
-    bow = (dark0 + 32 * lsb - dark32) / 992
+def fit_codes(level0, level32, level63):
+    """(LSB, bow) of y(n) = y(32) + (LSB + bow)*(n - 32) + bow*(n - 32)^2 through codes 0, 32 and 63."""
+    lsb = (level63 - level0) / 63
+    bow = (level0 + 32 * lsb - level32) / 992
     return float(lsb), float(bow)
 
 

@@ -25,31 +25,40 @@ class FrontEnd:
 
     # STATIC TRANSFER
 
-    def transfer(self, current, code=MID_CODE, half=0):
-        """vout = VD(code) + RT*i*(1 + a2*x + a3*x^2 + ...), x = i/IFS."""
+    def dac_shift(self, code=MID_CODE, half=0):
+        """I(code, half) - I(32, 0), the DAC's current into the core's input beside the photocurrent:
+        (ILSB + b)*(n - 32) + b*(n - 32)^2 + half*I_half, n = code, so I(63) - I(0) = 63*ILSB."""
         p = self.p
-        x = np.asarray(current, dtype=float) / p.full_scale_a
-        bow = np.polyval((1.0, *p.nonlinearity)[::-1], x)
-        return self.dark(code, half) + p.transresistance_ohm * np.asarray(current, dtype=float) * bow
+        n = np.asarray(code, dtype=float) - MID_CODE
+        return (p.dac_lsb_a + p.dac_bow_a) * n + p.dac_bow_a * n**2 + p.dac_half_a * np.asarray(half, dtype=float)
 
-    def slope(self, current):
+    def transfer(self, current, code=MID_CODE, half=0):
+        """vout = VD + RT*u*(1 + a2*x + a3*x^2 + ...), u = i + I(code, half) - I(32, 0), x = u/IFS."""
+        p = self.p
+        u = np.asarray(current, dtype=float) + self.dac_shift(code, half)
+        bow = np.polyval((1.0, *p.nonlinearity)[::-1], u / p.full_scale_a)
+        return p.dark_level_v + p.transresistance_ohm * u * bow
+
+    def slope(self, current, code=MID_CODE, half=0):
         """dvout/di, the small-signal transresistance at a photocurrent."""
         p = self.p
-        x = np.asarray(current, dtype=float) / p.full_scale_a
+        x = (np.asarray(current, dtype=float) + self.dac_shift(code, half)) / p.full_scale_a
         terms = [(k + 2) * a * x ** (k + 1) for k, a in enumerate(p.nonlinearity)]
         return p.transresistance_ohm * (1.0 + sum(terms))
 
     def dark(self, code=MID_CODE, half=0):
-        """VD(n) = VD + (LSB + b)*(n - 32) + b*(n - 32)^2, n = code + half/2; VD(63) - VD(0) = 63*LSB."""
-        p = self.p
-        n = np.asarray(code, dtype=float) + 0.5 * np.asarray(half, dtype=float) - MID_CODE
-        return p.dark_level_v + (p.lsb_v + p.lsb_bow_v) * n + p.lsb_bow_v * n**2
+        """vout in the dark at a code."""
+        return self.transfer(0.0, code, half)
 
-    def gain(self, low=0.0, high=None, points=201):
+    def lsb_v(self):
+        """Mean output step of one code in the dark, (VD(63) - VD(0))/63."""
+        return float(self.dark(63) - self.dark(0)) / 63
+
+    def gain(self, low=0.0, high=None, points=201, code=MID_CODE, half=0):
         """Best-fit slope of the static transfer over [low, high] (default: the whole input range)."""
         high = self.p.full_scale_a if high is None else high
         current = np.linspace(low, high, points)
-        return float(np.polyfit(current, self.transfer(current), 1)[0])
+        return float(np.polyfit(current, self.transfer(current, code, half), 1)[0])
 
     # DYNAMICS
 

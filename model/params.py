@@ -13,10 +13,11 @@ class Params:
     corner: str
     full_scale_a: float                # top of the input range
     dark_level_v: float                # vout in the dark at code 32
-    transresistance_ohm: float         # dV/dI in the dark
-    nonlinearity: tuple                # a2, a3, ... of vout = VD + RT*i*(1 + a2*x + a3*x^2 + ...), x = i/IFS
-    lsb_v: float                       # mean output step of one trim code, (VD(63) - VD(0))/63
-    lsb_bow_v: float                   # quadratic term of the dark level against code
+    transresistance_ohm: float         # dV/dI in the dark at code 32
+    nonlinearity: tuple                # a2, a3, ... of vout = VD + RT*u*(1 + a2*x + a3*x^2 + ...), x = u/IFS
+    dac_lsb_a: float                   # mean step of the DAC's current, (I(63) - I(0))/63
+    dac_bow_a: float                   # quadratic term of the DAC's current against code
+    dac_half_a: float                  # half cell's current
     vref_v: float
     pole_hz: float                     # real pole of the transfer
     pair_hz: float                     # natural frequency of its complex pole pair
@@ -31,7 +32,7 @@ class Params:
 
 
 _LISTS = {"nonlinearity", "supply_numerator", "supply_denominator"}
-_POSITIVE = {"full_scale_a", "transresistance_ohm", "lsb_v", "pole_hz", "pair_hz", "pair_q",
+_POSITIVE = {"full_scale_a", "transresistance_ohm", "dac_lsb_a", "dac_half_a", "pole_hz", "pair_hz", "pair_q",
              "noise_white_a_rthz", "supply_reference_hz", "supply_max_hz"}
 _NOT_NEGATIVE = {"noise_corner_hz", "comparator_offset_sigma_v"}
 

@@ -187,7 +187,7 @@ def run(model):
     print(f"search at the corner's dark level: raw {own.offset_raw_v * 1e3:.2f} mV, code {own.code}, "
           f"calibrated {own.offset_cal_v * 1e3:.3f} mV")
     shifts = np.arange(-150e-3, 150e-3, 0.05e-3)
-    captured = [s for s in shifts if abs(model.search(s).offset_cal_v) <= 0.5 * p.lsb_v * 1.05]
+    captured = [s for s in shifts if abs(model.search(s).offset_cal_v) <= 0.5 * model.lsb_v() * 1.05]
     print(f"trim capture: dark shift {min(captured) * 1e3:.1f} to {max(captured) * 1e3:.1f} mV "
           f"(calibrated within half an LSB)")
     draws = np.random.default_rng(SEED).normal(0, p.comparator_offset_sigma_v, 10000)

@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 
 # HEARTBEAT SHAPE
@@ -31,20 +29,3 @@ def photocurrent(level, perfusion, phase):
     share of the level."""
     return np.asarray(level) * (1.0 - np.asarray(perfusion) * beat(phase))
 
-
-# COMPRESSED RECORD FOR THE MODEL BENCH
-# One sweep of the level from 2 to 18 uA and back in 1 ms, with five beats of 2 % perfusion: the beat rate
-# (5 kHz) and the level's rate stay about two decades below the front end's bandwidth.
-BENCH_PERIOD = 1e-3
-BENCH_BEATS = 5
-BENCH_PERFUSION = 0.02
-BENCH_LOW, BENCH_HIGH = 2e-6, 18e-6
-
-
-def bench_record(step):
-    """(time, photocurrent) of the compressed record on an even grid of `step` seconds."""
-    points = int(round(BENCH_PERIOD / step))
-    time = np.arange(points + 1) * (BENCH_PERIOD / points)
-    middle, swing = (BENCH_HIGH + BENCH_LOW) / 2, (BENCH_HIGH - BENCH_LOW) / 2
-    level = middle - swing * np.cos(2 * math.pi * time / BENCH_PERIOD)
-    return time, photocurrent(level, BENCH_PERFUSION, BENCH_BEATS * time / BENCH_PERIOD)

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -11,27 +12,90 @@ from model import bench, spice
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def prelude(drift):
-    """A transient's dark prelude whose code-63 slot still moves by `drift` volts over its last 2 us."""
-    time = np.linspace(0, bench.LIGHT_ON, 11001)
-    vout = np.full(time.size, 0.15)
-    for code, end in bench.DARK_SLOTS:
-        start = end - 10e-6
-        inside = (time > start) & (time <= end)
-        vout[inside] = 0.15 + 1.5e-3 * (code - 32)
-        if code == 63:
-            vout[inside] += drift * (time[inside] - start) / 2e-6
-    return {"time": time, "v(vout)": vout}
+# STATIC FIT FROM THE BLOCKS
+
+RT, DARK, ILSB, IHALF, NODE = 12e3, 0.145, 125e-9, 62e-9, 0.256
 
 
-def test_settled_dark_levels():
-    assert bench.dark_levels(prelude(0.0)) == pytest.approx([0.15, 0.102, 0.1965, 0.15])
+def blocks(rt=RT, ilsb=ILSB, a2=-0.02, top=30e-6):
+    """Sweeps of a core vout = DARK + RT*u*(1 + a2*u/20 uA), u = itotal - I(32), with its node at NODE, and of
+    a DAC of ILSB a code whose current grows 1 % per 10 mV of its output."""
+    total = np.linspace(0, top, 61)
+    i32 = 32 * ilsb
+    u = total - i32
+    core = {"itotal": total, "v(vout)": DARK + rt * u * (1 + a2 * u / 20e-6), "node": np.full(total.size, NODE),
+            "vr": np.full(total.size, 0.1455)}
+    level = np.linspace(0.1, 0.4, 31)
+    grow = 1 + (level - NODE)
+    dac = {"0": (level, 1e-12 * grow), "32": (level, i32 * grow), "63": (level, 63 * ilsb * grow),
+           "half": (level, IHALF * grow)}
+    return core, dac
 
 
-def test_drifting_dark_level_is_refused():
-    with pytest.raises(bench.BenchError, match="code 63 still moves 0.4 mV"):
-        bench.dark_levels(prelude(0.4e-3))
+def test_static_fit_known_answers():
+    static, quality = bench.static_fit(*blocks(), "tt_1p20V_27C")
+    assert static.dark_level_v == pytest.approx(DARK, abs=1e-9)
+    assert static.transresistance_ohm == pytest.approx(RT, rel=1e-6)
+    assert static.nonlinearity[0] == pytest.approx(-0.02, abs=1e-6)
+    assert static.dac_lsb_a == pytest.approx(ILSB, rel=1e-6)
+    assert static.dac_bow_a == pytest.approx(0, abs=1e-15)
+    assert static.dac_half_a == pytest.approx(IHALF, rel=1e-4)
+    assert static.vref_v == 0.1455
+    assert quality["node_v"] == pytest.approx(NODE)
+    assert math.isnan(static.pole_hz)
 
+
+def test_static_fit_follows_the_blocks():
+    static, _ = bench.static_fit(*blocks(rt=24e3, ilsb=2 * ILSB, top=40e-6), "tt_1p20V_27C")
+    assert static.transresistance_ohm == pytest.approx(24e3, rel=1e-6)
+    assert static.dac_lsb_a == pytest.approx(2 * ILSB, rel=1e-6)
+
+
+def test_falling_core_is_refused():
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        bench.static_fit(*blocks(rt=-12e3), "tt_1p20V_27C")
+
+
+def test_dac_in_the_wrong_order_is_refused():
+    core, dac = blocks()
+    dac["0"], dac["63"] = dac["63"], dac["0"]
+    with pytest.raises(bench.BenchError, match="DAC current does not rise"):
+        bench.static_fit(core, dac, "tt_1p20V_27C")
+
+
+def test_short_core_sweep_is_refused():
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.static_fit(*blocks(top=20e-6), "tt_1p20V_27C")
+
+
+def test_node_outside_the_dac_sweep_is_refused():
+    core, dac = blocks()
+    core["node"] = np.full(core["itotal"].size, 0.5)
+    with pytest.raises(bench.BenchError, match="outside the DAC's sweep"):
+        bench.static_fit(core, dac, "tt_1p20V_27C")
+
+
+# STEP RECORD
+
+def test_plan_and_record(tmp_path):
+    segments, time, current = bench.plan(31)
+    assert [(s.name, s.code, s.half) for s in segments] == [("code3", 3, 0), ("code60", 60, 0), ("cal", 31, 1)]
+    assert np.all(np.diff(time) > 0)
+    assert current[0] == bench.START_CURRENT and current[-1] == 0
+    for s in segments:
+        assert s.steps - s.start == pytest.approx(bench.SETTLE)
+        assert np.interp(s.steps, time, current) == 0
+        assert np.interp(s.steps + bench.HOLD - 1e-9, time, current) == bench.LEVELS[0]
+    bench.write_record(tmp_path / "record.spice", segments, time, current)
+    text = (tmp_path / "record.spice").read_text()
+    assert text.startswith("vctl ctl 0 dc 0 ac 1 pwl(0 10 ")
+    # code 60 is 111100: bit 0 low, bit 5 high; the searched code has its half cell on
+    assert ".csparam b0s2 = {0*vdd}" in text and ".csparam b5s2 = {1*vdd}" in text
+    assert ".csparam bhs3 = {1*vdd}" in text and ".csparam bhs0 = {0*vdd}" in text
+    assert f".csparam t2 = {segments[1].start:.9g}" in text
+
+
+# SIMULATION FAILURES
 
 @pytest.mark.parametrize("line", [
     "Note: Transient op started",
@@ -64,12 +128,18 @@ def test_missing_raw_file(tmp_path):
         spice.read(tmp_path / "model_dc.raw", ["iph"])
 
 
-def test_flatten_inlines_the_project_includes(tmp_path):
-    lines = spice.flatten(ROOT / "bench" / "model_blocks.spice")
-    assert lines[0].startswith("model:")
+@pytest.mark.parametrize("deck", ["model_blocks.spice", "model_top.spice"])
+def test_flatten_inlines_the_project_includes(deck):
+    lines = spice.flatten(ROOT / "bench" / deck)
+    assert lines[0].startswith("model_")
     assert not any("$ROOT" in line for line in lines)
     assert any(line.startswith(".subckt photodiode") for line in lines)
-    assert any(line.startswith(".include photocurrent.spice") for line in lines)
+
+
+def test_top_deck_reads_the_record():
+    lines = spice.flatten(ROOT / "bench" / "model_top.spice")
+    assert ".include record.spice" in lines
+    assert any(line.startswith(".subckt tr_top") for line in lines)
 
 
 def test_bench_outside_signoff_fails():

@@ -34,10 +34,10 @@ def test_transfer_needs_points():
         fit.fit_transfer(np.linspace(0, 1, 9), np.full(9, np.nan), 1.0)
 
 
-def test_dark_codes():
-    # a known bow: VD(n) = 0.15 + (LSB + b)*(n - 32) + b*(n - 32)^2 with LSB 1.5 mV and b 2 uV
+def test_codes():
+    # a known bow: y(n) = 0.15 + (LSB + b)*(n - 32) + b*(n - 32)^2 with LSB 1.5 mV and b 2 uV
     level = lambda n: 0.15 + (1.5e-3 + 2e-6) * (n - 32) + 2e-6 * (n - 32) ** 2
-    lsb, bow = fit.fit_dark_codes(level(0), level(32), level(63))
+    lsb, bow = fit.fit_codes(level(0), level(32), level(63))
     assert lsb == pytest.approx((level(63) - level(0)) / 63, rel=1e-12)
     assert lsb == pytest.approx(1.5e-3, rel=1e-9)
     assert bow == pytest.approx(2e-6, rel=1e-6)

@@ -43,9 +43,23 @@ def test_square_term_gain_and_bow(a2):
 def test_dark_level_rises_with_code():
     model = FrontEnd(BASE)
     assert model.transfer(0.0) == pytest.approx(BASE.dark_level_v)
-    assert model.dark(63) - model.dark(0) == pytest.approx(63 * BASE.lsb_v, rel=1e-12)
     assert model.dark(33) > model.dark(32, 1) > model.dark(32)
-    assert model.transfer(5e-6, code=40) - model.transfer(5e-6) == pytest.approx(model.dark(40) - model.dark(32))
+    assert model.lsb_v() == pytest.approx(BASE.transresistance_ohm * BASE.dac_lsb_a, rel=0.02)
+
+
+def test_dac_current_adds_to_the_photocurrent():
+    # linear core: one code is exactly RT*ILSB, and the half cell RT*I_half
+    model = front_end(nonlinearity=(0.0,), dac_bow_a=0.0)
+    assert model.dark(40) - model.dark(39) == pytest.approx(BASE.transresistance_ohm * BASE.dac_lsb_a, rel=1e-9)
+    assert model.dark(32, 1) - model.dark(32) == pytest.approx(BASE.transresistance_ohm * BASE.dac_half_a, rel=1e-9)
+    assert model.lsb_v() == pytest.approx(BASE.transresistance_ohm * BASE.dac_lsb_a, rel=1e-9)
+    # bent core: code 60 reads the code-32 curve further up, not the same curve shifted at the output
+    model = FrontEnd(BASE)
+    shift = float(model.dac_shift(60))
+    assert shift == pytest.approx(28 * BASE.dac_lsb_a + 28 * 29 * BASE.dac_bow_a, rel=1e-12)
+    assert model.transfer(5e-6, code=60) == pytest.approx(float(model.transfer(5e-6 + shift)), rel=1e-12)
+    assert model.slope(5e-6, code=60) == pytest.approx(float(model.slope(5e-6 + shift)), rel=1e-12)
+    assert model.slope(5e-6, code=60) != pytest.approx(float(model.slope(5e-6)), rel=1e-3)
 
 
 # DYNAMICS
@@ -69,23 +83,35 @@ def test_respond_settles_to_the_static_transfer():
 
 # GAIN AGAINST THE TRANSISTORS
 
-def fake_transient(model):
-    """A record of the bench's transient whose 'transistors' are the static transfer of `model`."""
-    time, current = records.bench_record(bench.RECORD_STEP)
-    knots = np.concatenate(([0, bench.LIGHT_OFF, bench.LIGHT_ON], time + bench.RECORD_START))
-    values = np.concatenate(([bench.START_CURRENT, 0, 0], current))
-    grid = np.union1d(knots, np.linspace(0, knots[-1], 40001))
-    iph = np.interp(grid, knots, values)
-    return {"time": grid, "iph": iph, "v(vout)": model.transfer(iph)}
+def fake_transient(model, code, half=0):
+    """A transient of one step segment whose 'transistors' are `model` itself, on a fine grid."""
+    segments, time, current = bench.plan(code)
+    segment = segments[-1]
+    grid = np.union1d(time, np.arange(0, time[-1], 5e-9))
+    inside = (grid >= segment.start) & (grid <= segment.end)
+    grid = grid[inside]
+    iph = np.interp(grid, time, current)
+    even = np.linspace(grid[0], grid[-1], 20001)
+    vout = np.interp(grid, even, model.respond(even, np.interp(even, time, current), segment.code, segment.half))
+    return {"time": grid, "iph": iph, "v(vout)": vout}, segment, time, current
 
 
-def gain_error(transistors, behavioural):
-    measured, modelled = bench.compare(fake_transient(transistors), behavioural)
-    return abs(modelled - measured) / abs(measured) * 100
+def gain_error(transistors, behavioural, code=31):
+    tran, segment, time, current = fake_transient(transistors, code, 1)
+    result = bench.compare(tran, behavioural, segment, time, current)
+    return bench.gain_error_pct(result["gain_transistors_ohm"], result["gain_model_ohm"])
 
 
-def test_same_gain_agrees():
-    assert gain_error(FrontEnd(BASE), FrontEnd(BASE)) < 0.05
+def test_same_model_agrees():
+    model = FrontEnd(BASE)
+    tran, segment, time, current = fake_transient(model, 31, 1)
+    result = bench.compare(tran, model, segment, time, current)
+    assert bench.gain_error_pct(result["gain_transistors_ohm"], result["gain_model_ohm"]) < 0.05
+    assert result["track_err_pct"] < 0.05
+    assert result["dark_transistors_v"] == pytest.approx(result["dark_model_v"], abs=1e-6)
+    assert np.allclose(result["settled_transistors_v"], result["settled_model_v"], atol=1e-5)
+    # the gain over the record, settling included, sits below the static slope
+    assert 0.8 * model.gain() < result["gain_transistors_ohm"] < model.gain()
 
 
 @pytest.mark.parametrize("transistor_rt, model_rt, want", [
@@ -102,6 +128,36 @@ def test_gain_errors_are_caught(transistor_rt, model_rt, want):
     assert error == pytest.approx(want, abs=0.05)
 
 
+def test_slow_dynamics_are_caught():
+    # the fast steps see a model whose poles sit at half the transistors' frequencies
+    slow = front_end(pole_hz=BASE.pole_hz / 2, pair_hz=BASE.pair_hz / 2)
+    assert gain_error(FrontEnd(BASE), slow) > 1.0
+    assert gain_error(FrontEnd(BASE), FrontEnd(BASE)) < 0.05
+
+
+def test_wrong_dac_current_is_caught_at_the_ends_of_the_range():
+    # an ILSB twice the transistors' moves code 3's dark level by 29 LSB; the strongly bent core shows it as gain
+    bent = dict(nonlinearity=(-0.3,))
+    assert gain_error(front_end(**bent), front_end(dac_lsb_a=2 * BASE.dac_lsb_a, **bent), code=3) > 3.0
+
+
+def test_segment_not_settled_is_refused():
+    model = FrontEnd(BASE)
+    tran, segment, time, current = fake_transient(model, 31, 1)
+    before = (tran["time"] > segment.steps - 2e-6) & (tran["time"] <= segment.steps)
+    tran["v(vout)"][before] += np.linspace(0, 0.2e-3, before.sum())
+    with pytest.raises(bench.BenchError, match="still moves 0.2 mV"):
+        bench.compare(tran, model, segment, time, current)
+
+
+def test_other_photocurrent_is_refused():
+    model = FrontEnd(BASE)
+    tran, segment, time, current = fake_transient(model, 31, 1)
+    tran["iph"] = tran["iph"] * 1.01
+    with pytest.raises(bench.BenchError, match="not the record"):
+        bench.compare(tran, model, segment, time, current)
+
+
 # POWER-UP SEARCH
 
 def brute_force(model, shift, trip=0.0):
@@ -113,19 +169,20 @@ def brute_force(model, shift, trip=0.0):
 @pytest.mark.parametrize("shift_lsb", [-25, -10.3, -0.6, 0, 0.4, 10.7, 25])
 def test_search_centres_the_dark_level(shift_lsb):
     model = FrontEnd(BASE)
-    shift = BASE.vref_v - BASE.dark_level_v + shift_lsb * BASE.lsb_v
+    lsb = model.lsb_v()
+    shift = BASE.vref_v - BASE.dark_level_v + shift_lsb * lsb
     result = model.search(shift)
     assert result.code == brute_force(model, shift)
-    assert abs(result.offset_cal_v) <= 0.5 * BASE.lsb_v * 1.05
+    assert abs(result.offset_cal_v) <= 0.5 * lsb * 1.05
     assert result.half == 1
-    assert result.offset_raw_v == pytest.approx(shift_lsb * BASE.lsb_v, abs=1e-12)
+    assert result.offset_raw_v == pytest.approx(shift_lsb * lsb, abs=1e-12)
 
 
 @pytest.mark.parametrize("shift_lsb, code", [(10, 22), (-10, 42)])
 def test_search_direction(shift_lsb, code):
     # dark level 10 LSB above vref: the code must fall by 10; below: rise by 10
-    model = front_end(lsb_bow_v=0.0)
-    result = model.search(BASE.vref_v - BASE.dark_level_v + (shift_lsb - 0.25) * BASE.lsb_v)
+    model = front_end(nonlinearity=(0.0,), dac_bow_a=0.0)
+    result = model.search(BASE.vref_v - BASE.dark_level_v + (shift_lsb - 0.25) * model.lsb_v())
     assert result.code == code
     assert [t[0] for t in result.trials][0] == 32
     assert result.trials[0][2] == (shift_lsb > 0)
@@ -137,7 +194,7 @@ def test_comparator_offset_moves_the_result_its_way(trip):
     shift = BASE.vref_v - BASE.dark_level_v
     result = model.search(shift, comparator_offset_v=trip)
     assert result.code == brute_force(model, shift, trip)
-    assert abs(result.offset_cal_v - trip) <= 0.5 * BASE.lsb_v * 1.05
+    assert abs(result.offset_cal_v - trip) <= 0.5 * model.lsb_v() * 1.05
 
 
 def test_search_saturates_out_of_range():

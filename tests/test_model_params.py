@@ -23,7 +23,7 @@ def test_round_trip(tmp_path):
 
 @pytest.mark.parametrize("name, words", [
     ("model_params_garbled.json", ["model_params_garbled.json", "not valid JSON"]),
-    ("model_params_missing.json", ["model_params_missing.json", "'lsb_v'", "missing"]),
+    ("model_params_missing.json", ["model_params_missing.json", "'dac_lsb_a'", "missing"]),
     ("model_params_text.json", ["model_params_text.json", "'pole_hz'", "not a number"]),
     ("no_such_params.json", ["no_such_params.json", "no such parameter file"]),
 ])
