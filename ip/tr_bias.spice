@@ -37,7 +37,6 @@ Xsp4 su vss su3 vdd sg13_lv_pmos w=0.15u l=40u ng=1
 Xss su gn vsu vss sg13_lv_nmos w=0.5u l=3u ng=1         ; sense: holds su near vss once gn is up
 Xsi gp su vsu vss sg13_lv_nmos w=0.5u l=1u ng=1         ; injection into the PMOS gate line
 Xsc vcp su vsu vss sg13_lv_nmos w=0.3u l=2u ng=1        ; injection into the PMOS cascode gate
-Xcsu su vss cparasitic c=2f
 * Precharge vbn up to about vcn - VT with a follower, because its leg alone slews Xl2's wide gate at 0.9 uA.
 * In operation vcn - vbn is 0.04-0.21 V, below the follower's threshold, and it leaks under 10 nA.
 Xpre vdd vcn vbn vss sg13_lv_nmos w=2u l=0.5u ng=1
@@ -51,14 +50,8 @@ Xl2 vbp vbn vss vss sg13_lv_nmos w=16u l=40u ng=4      ; NMOS leg into the PMOS 
 Xbp vbp vbp vdd vdd sg13_lv_pmos w=32u l=32u ng=4       ; PMOS line diode, four of the core's Mpb at its density
 Xl3 vbd gp vdd vdd sg13_lv_pmos w=31.3u l=32u ng=4      ; 1.68 uA into the feedback-device diode
 Xbd vbd vbd vss vss sg13_lv_nmos w=32u l=12u ng=4       ; ~9x the density of Mcs: vbd = VGS(Mcs) + ~70 mV
-Xl5 ibdac gp vdd vdd sg13_lv_pmos w=9.25u l=32u ng=1    ; 0.49 uA into the DAC's reference diode
+Xl5 ibdac gp vdd vdd sg13_lv_pmos w=37u l=32u ng=4      ; 1.96 uA into the DAC's 16 reference diodes
 
 * DECOUPLING
 Xc2f vbn vss cap_cmim w=20u l=20u
-
-* WIRE LOADS
-Xw1 vbp vss cparasitic c=5f
-Xw2 vbn vss cparasitic c=5f
-Xw3 vbd vss cparasitic c=5f
-Xw4 ibdac vss cparasitic c=5f
 .ends tr_bias

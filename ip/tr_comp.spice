@@ -62,13 +62,4 @@ Xb2 outn outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xb3 outn sp_b nb vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xb4 nb outp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* WIRE LOADS
-* Estimated: the comparator is not drawn.
-Xw1 inp vss cparasitic c=5f
-Xw2 inn vss cparasitic c=5f
-Xw3 outp vss cparasitic c=3f
-Xw4 outn vss cparasitic c=3f
-Xw5 xp vss cparasitic c=1f
-Xw6 xn vss cparasitic c=1f
-
 .ends tr_comp
