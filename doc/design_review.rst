@@ -1,8 +1,8 @@
 Design review
 =============
 
-Every fault found in the reviews of the plan, of the first whole circuit and of the core-loop change, with the fix
-and the test or run that covers it. A row named in the last column is a sign-off row of
+Every fault found in the reviews of the plan, of the first whole circuit, of the core-loop change and of the
+specification as built, with the fix and the test or run that covers it. A row named in the last column is a sign-off row of
 ``signoff/transresistor.toml`` (or of the drawn blocks' own configurations); its figures at every corner are in the
 README's results table, and what is still unmet stands in ``signoff/pending``. Severity: *serious* breaks a binding
 row or the technique, *moderate* costs margin or hides a fault, *minor* is style or bookkeeping.
@@ -200,3 +200,64 @@ Lesser points
      - minor
      - ``ip/tr_trimdac_gen.py`` types them; the netlist says so.
      - Read.
+
+Review of the specification built
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1. The search took its MSB decision while the trim DAC's gate line still crept: held at code 32 from
+       power-up, the dark level at the first strobe (32 us) lay 2.79 mV (1.4 LSB) below its settled value at
+       ss, 1.08 V, 85 °C, so a part near the MSB boundary could take the wrong MSB.
+     - serious
+     - Sixteen reference diodes fed 1.96 uA in place of four fed 0.49 uA: four times the gm on the line for about
+       a fifth more gate capacitance, ILSB unchanged (``doc/notes/calibration-timing.md``). The same held-reset
+       case now reads 0.0003 mV. Bias start-up rerun at ss and at the crossings (``doc/notes/crossings.md``).
+     - Rows ``dac_settle`` and ``dac_settle_hot`` (ss at 85 °C), ``offset_cal_hot``; ``bias_startup``.
+   * - F2. ``strobe_margin`` timed the multiplier's ``rb`` node and ``bias_startup`` the bias leg's current, so
+       neither saw F1, and ``offset_raw`` was read while the line crept.
+     - moderate
+     - The frontend bench reads the DAC's gate line: within UT·ln(1 + 1/128) of its end value it holds the DAC's
+       current within 1/4 LSB at code 32 in any region of operation. The raw-offset window is checked against the
+       same settling. The new row read -15 cycles on the design before the fix at ss, 1.08 V, 85 °C.
+     - Rows ``dac_settle``, ``raw_settle`` and their hot versions; the run on the earlier design in
+       ``doc/notes/calibration-timing.md``.
+   * - Every strobe fell exactly 2 us after a ripple edge, whatever ``rip_delay`` of 0 or 5 us.
+     - moderate
+     - Ripple phases that put an edge 48 ns (rising at the first strobe) or 23 ns (falling) before every strobe.
+     - Row ``offset_cal_edge`` (tt, five mismatch samples a phase); ``offset_cal_ripple`` kept.
+   * - The small-signal, dc and short transient benches ran with the comparator's SR latch at its metastable
+       point, which draws 29 to 96 uA of crowbar current.
+     - moderate
+     - A ``.nodeset`` on the latch does not survive ngspice's gmin stepping (the operating point still shows
+       both outputs at 0.585 V), so the fixture holds the strobe high instead: the comparator has decided at the
+       operating point. The dc bench keeps the strobe low, because with it high its operating points at codes 60
+       and 63 at ss land on a second solution that a transient leaves within 20 us.
+     - ac, noise, psrr, step, settle, supply, loop and the dc sweep of biasstart from the fixture; the figures that
+       moved are listed in ``doc/notes/supply-metastable.md``.
+   * - ``model_gain`` compared the fitted transfer with the sweep it was fitted to (0.007 %, a residual).
+     - moderate
+     - The model's static part is fitted to the blocks apart and its gain is compared with ``tr_top``'s
+       transistors on a record of fast photocurrent steps at codes 3, 60 and the searched code
+       (``doc/notes/model.md``).
+     - Row ``model_gain``: 1.07 / 1.48 / 0.85 % at tt / ss / ff.
+   * - The common-centroid output pair is one device split in two; the matching that sets the dark level is the
+       pair against the follower and Mcs against its vbd diode, which sits in the bias at another L.
+     - minor
+     - Not taken in this change, because the core is not redrawn. The dark level is trimmed, and the raw
+       offset's spread over the samples is reported by ``offset_raw``.
+     - Row ``offset_raw`` (reported); ``trim_margin``.
+   * - ``tr_bias`` and ``tr_comp`` were schematics with estimated wire loads, so no run had seen the whole front
+       end from its layouts.
+     - moderate
+     - Both drawn by klayout.db scripts with the plan's matching (``doc/notes/bias-layout.md``,
+       ``doc/notes/comp-layout.md``); their wire loads left the schematics, and every block of the models
+       configuration is now extracted.
+     - ``signoff/tr_bias.toml`` and ``signoff/tr_comp.toml`` (DRC, LVS, extraction, own rows, one fault each);
+       every row of ``signoff/transresistor.toml``.

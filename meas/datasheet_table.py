@@ -9,15 +9,15 @@ from pathlib import Path
 
 TYPICAL = "tt_1p20V_27C"
 
-# What a bench simulates where the first run uses the drawn blocks' extractions: it holds the core and the DAC
-# unless named here.
+# What a bench simulates where the first run uses the drawn blocks' extractions: the whole front end unless
+# named here.
 SOURCE = {
-    "compos": "comparator and bias, schematic",
+    "compos": "comparator and bias extracted, a copy of the output stage",
     "model": "model against the extracted front end",
     "logic": "RTL in Icarus",
     "flow": "routed logic, flow's extraction",
 }
-DRAWN = "core and DAC extracted"
+DRAWN = "all four blocks extracted"
 
 
 def rows_of(config):

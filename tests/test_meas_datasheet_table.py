@@ -55,9 +55,9 @@ def test_table_holds_every_row_with_its_limit_and_source(tmp_path):
     config.write_text(CONFIG.format(limits=tmp_path / "limits.toml"))
     (tmp_path / "values.csv").write_text(VALUES)
     lines = table(config, [("run", values_of(tmp_path / "values.csv"))]).splitlines()
-    assert lines[2] == "| Span | `span` | ≥ 200 |  | core and DAC extracted | 240.5 / 240.5 / 255.4 |"
-    assert lines[3] == "| Gain | `gain` | ≥ 10 | kohm | core and DAC extracted | 11.9 / 11.9 to 12.1 / 12.8 |"
-    assert lines[4] == "| Offset | `margin` | sigma: ≤ 1.7 |  | comparator and bias, schematic | not run |"
+    assert lines[2] == "| Span | `span` | ≥ 200 |  | all four blocks extracted | 240.5 / 240.5 / 255.4 |"
+    assert lines[3] == "| Gain | `gain` | ≥ 10 | kohm | all four blocks extracted | 11.9 / 11.9 to 12.1 / 12.8 |"
+    assert lines[4] == "| Offset | `margin` | sigma: ≤ 1.7 |  | comparator and bias extracted, a copy of the output stage | not run |"
 
 
 def test_a_value_that_is_no_number_fails(tmp_path):

@@ -13,7 +13,7 @@ logic) nulls the dark level against a reference and centres it with a half-LSB c
 
 ```
  vdd ──┬─ tr_bias   cascoded beta multiplier (rsil), start-up branch that turns off
-       │            └─> vbp (PMOS loads), vbd (feedback-device gate), ibdac (DAC reference, 0.49 uA)
+       │            └─> vbp (PMOS loads), vbd (feedback-device gate), ibdac (DAC reference, 1.96 uA)
        │
        ├─ tr_core   iin ─> Mcg (gate driven by the node regulator Ma, 3 pF on amp) ─> PMOS mirror
        │              │                                                          ══> triode pair (VDS ~70 mV),
@@ -30,8 +30,8 @@ logic) nulls the dark level against a reference and centres it with a half-LSB c
 |---|---|---|
 | transresistor core | `ip/tr_core.spice`, drawn by `layout/tr_core.py` | extracted layout |
 | trim DAC | `ip/tr_trimdac.spice` (cells typed by `ip/tr_trimdac_gen.py`), drawn by `layout/tr_trimdac.py` | extracted layout |
-| bias | `ip/tr_bias.spice` | schematic |
-| comparator | `ip/tr_comp.spice` | schematic |
+| bias | `ip/tr_bias.spice`, drawn by `layout/tr_bias.py` | extracted layout |
+| comparator | `ip/tr_comp.spice`, drawn by `layout/tr_comp.py` | extracted layout |
 | top level (wires the four, not a sign-off cell) | `ip/tr_top.spice` | — |
 | search logic | `rtl/tr_cal.sv` | RTL in Icarus (`d_cosim`); its own testbenches in `tb/`; `flow/` for OpenROAD |
 | benches (plain ngspice decks), crossing corners | `bench/`, `bench/crossings.toml` | — |
@@ -75,16 +75,16 @@ logic) nulls the dark level against a reference and centres it with a half-LSB c
 | vsu | return | start-up branch return; tied to vss in tr_top, an ammeter in `biasstart` |
 | vbp | out | PMOS gate line, diode at the core's Mpb density |
 | vbd | out | feedback-device gate, an NMOS diode at ~9× the density of Mcs |
-| ibdac | out | 0.49 uA sourced into the DAC's reference diodes |
+| ibdac | out | 1.96 uA sourced into the DAC's reference diodes |
 
 **tr_trimdac** (`vdd vss iout d0 d1 d2 d3 d4 d5 dh ibdac`)
 
 | port | direction | carries |
 |---|---|---|
 | vdd | supply | sources of the cells' steering switches and n-well ties |
-| iout | out, sink | ILSB × (32 d5 + 16 d4 + 8 d3 + 4 d2 + 2 d1 + d0 + dh/2), ILSB ≈ 125 nA |
+| iout | out, sink | ILSB × (32 d5 + 16 d4 + 8 d3 + 4 d2 + 2 d1 + d0 + dh/2), ILSB ≈ 122 nA |
 | d0..d5, dh | in | rail-to-rail bits from kit buffers; an off unit steers its current to vdd |
-| ibdac | in | reference current into four unit diodes |
+| ibdac | in | reference current into sixteen unit diodes |
 
 **tr_comp** (`vdd vss inp inn clk outp outn`)
 
@@ -212,7 +212,7 @@ pending list; it is not a sign-off).
 
 The two commands that do all the set-up on a fresh machine:
 
-    make signoff     # main job: builds the search logic for d_cosim, the Python environment and both layouts
+    make signoff     # main job: builds the search logic for d_cosim, the Python environment and the four layouts
                      # (with the own rule script), runs signoff run on every configuration in signoff/, prints
                      # signoff/pending
     make test        # tests of the measurement code, the behavioural model and the rule script

@@ -18,3 +18,10 @@ slow case were not examined further.
 **Fix.** None needed for the design as it stands (bias_startup met: 5.0 us worst). Any later change that adds gate
 area on gp, gn or the multiplier's devices must rerun `biasstart` at ss; the start-up's injection time is the part
 to strengthen if such a change is wanted.
+
+**With the larger DAC leg and the drawn bias.** The DAC's reference leg Xl5 grew from W9.25/L32 to W37/L32 (four
+fingers) for the calibration timing (`doc/notes/calibration-timing.md`), about a third more gate area on gp, and
+the bias is now drawn and extracted. `biasstart` on the 1 us ramp reads 6.90 us at ss_1p08V_0C (5.73 us in the last
+CI run) and 9.50 us at the ff_1p08V_85C crossing (6.94 us before), 8.41 us there with the bias as its schematic.
+The row holds at every corner and crossing, with 0.5 us to spare at that crossing; the start-up's injection is
+still the part to strengthen before any more gate area goes on gp.

@@ -156,6 +156,13 @@ On the 70-strobe ramp (CI run of b780a85) the sigmas were 1.15, 1.24 and 1.47 mV
 Rows: `comp_offset` (sigma at most 1.7 mV), `comp_trip` (mean within ±1.7 mV) and `comp_kick` (every sample at
 most 0.5 mV) are met at all three corners. The crossings are in `doc/notes/crossings.md`.
 
+## Drawn
+
+The comparator is now drawn (`doc/notes/comp-layout.md`) and the models configuration simulates its extracted
+layout, so the rows above now run on it; the figures of the whole sign-off on the drawn block are in the README.
+Its estimated wire loads left the schematic. The drawn wiring puts 38 fF on `xp` and 29 fF on `dp`, so the
+decision takes about twice as long (86 to 120 ns), still well inside the strobe's high phase.
+
 ## Open
 
 - The frontend bench runs the comparator with the configuration's own options (gear, reltol 1e-4) and not with

@@ -8,6 +8,40 @@ configuration, so every row runs with its own `at` sweep on the extracted `tr_co
 schematics of `tr_bias` and `tr_comp`. Nominal devices (`--samples 0`); the frontend bench (offset_cal,
 cal_cycles, strobe_margin, trim_margin) is the whole circuit, not a block's bench, and was not run here.
 
+## Every block drawn, with the DAC's sixteen reference diodes
+
+After the trim DAC took sixteen reference diodes fed 1.96 uA and the bias and the comparator were drawn, we reran
+the benches that this change bears on at the seven crossings, with all four blocks extracted:
+`signoff sim build/work/lead/x/crossings.toml frontend biasstart noise --corner $X --samples 0 -j 4`, where the
+configuration is `bench/crossings.toml` without the faults and without the frontend rows that set their own
+corners or `at` (ripple phases, hot rows), so that the whole circuit runs once a crossing.
+
+| crossing | bias_startup, 1 us ramp | dac_settle (cycles) | raw_settle (cycles) | dac_lag_lsb | offset_cal | span | noise_codes, code 60 |
+|---|---|---|---|---|---|---|---|
+| ss_1p08V_85C | 7.07 us | 14 | 4 | 0.090 | 0.06 mV | 310.7 mV | 15.38 pA/rtHz |
+| ff_1p08V_85C | 9.50 us | 11 | 1 | 0.076 | 0.10 mV | 253.2 mV | 16.90 pA/rtHz |
+| ff_1p32V_0C | 2.76 us | 19 | 9 | 0.098 | -0.40 mV | 200.1 mV | 17.65 pA/rtHz |
+| tt_1p08V_27C | 5.08 us | 16 | 6 | 0.082 | 0.56 mV | 239.4 mV | 16.26 pA/rtHz |
+| tt_1p32V_27C | 5.55 us | 15 | 5 | 0.107 | -0.38 mV | 241.9 mV | 16.46 pA/rtHz |
+| ss_1p08V_0C_bcs | 4.26 us | 16 | 6 | 0.071 | -0.58 mV | 222.8 mV | 18.50 pA/rtHz |
+| ff_1p32V_85C_wcs | 4.98 us | 17 | 7 | 0.121 | 0.28 mV | 281.3 mV | 14.67 pA/rtHz |
+
+- The search decides on a settled DAC at every crossing: the first strobe comes 11 to 19 cycles after the DAC's
+  current is within 1/4 LSB, and the raw-offset window starts 1 to 9 cycles after it. `cal_cycles` is 59 at
+  every crossing.
+- `bias_startup` is longest at ff_1p08V_85C, 9.50 us on the 1 us ramp against 10 (6.94 us before the change, with
+  the bias a schematic). With the bias as its schematic it reads 8.41 us there, so the larger DAC leg on the
+  multiplier's PMOS line adds about 1.5 us and the drawn bias's wiring about 1.1 us. At ss_1p08V_0C, a sign-off
+  corner, it reads 6.90 us (5.73 us in the last CI run). `ibias_end` is at least 11.62 uA and `startup_end` at
+  most 64.0 nA over the crossings, and `bias_supply_sens` at most 0.081 %/%.
+- `noise_codes` at ss_1p08V_0C_bcs, code 60, now reads 18.50 pA/rtHz (20.008 before): sixteen reference diodes
+  divide the reference's noise gain at code 60 by four. The worst `noise` over the crossings is 14.04 pA/rtHz.
+- The span of the whole circuit is smallest at ff_1p32V_0C, 200.08 mV against the function row's 200, where the
+  triode pair is strongest. This crossing was not run with the frontend bench before; the dc bench's span there
+  is in the table below.
+
+The table below is the earlier run, before this change.
+
 ## Commands
 
 ```
@@ -72,11 +106,12 @@ Comparator, `compos` on nominal devices (`signoff sim bench/crossings.toml compo
 
 ## Misses
 
-- **noise_codes at ss_1p08V_0C_bcs, code 60: 20.008 pA/rtHz against 20.** 0.04% over, at the slow corner with the
+- **noise_codes at ss_1p08V_0C_bcs, code 60: 20.008 pA/rtHz against 20** (met since the DAC's sixteen reference
+  diodes: 18.50, above). 0.04% over, at the slow corner with the
   passives at their `bcs` end; the same corner with `wcs` passives (ss_1p08V_0C, sign-off) reads less, and
   which passive moves it was not analysed. The row has its three recorded attempts (`doc/notes/noise-codes.md`) and is
-  met at the sign-off corners; no fourth attempt was made here. The case is listed in `signoff/pending`
-  (`noise_codes_crossing`), because `at` cannot set the passives' corner of a row.
+  met at the sign-off corners; no fourth attempt was made here. The case stood in `signoff/pending`
+  (`noise_codes_crossing`) until the DAC change, because `at` cannot set the passives' corner of a row.
 - `psrr_stretch` (a stretch row, at least 34 dB) holds with 0.08 dB to spare at the same crossing.
 - `bandwidth` is lowest at ss_1p08V_85C, 20 uA: 249.8 kHz against 200. A run of the same command before the
   comparator's last changes read 276 kHz there; the comparator, which hangs on vout, is the only change between

@@ -37,5 +37,11 @@ loads of larger area, `doc/notes/core-loop.md`) the row is met without a fourth 
 19.0 pA/rtHz at ff_1p32V_85C, code 60, 17.8 at ss and 18.2 at tt (`signoff sim signoff/transresistor.toml noise`,
 2026-12-25, schematic).
 
-At the crossings (`doc/notes/crossings.md`, extracted core) the row reads 20.008 pA/rtHz at ss, 1.08 V, 0 C with
-the passives' `bcs` models, code 60: the case stands in `signoff/pending`.
+At the crossings (`doc/notes/crossings.md`, extracted core) the row read 20.008 pA/rtHz at ss, 1.08 V, 0 C with
+the passives' `bcs` models, code 60, and the case stood in `signoff/pending`.
+
+**Sixteen reference diodes.** The trim DAC's reference now takes 1.96 uA into sixteen unit diodes in place of
+0.49 uA into four (`doc/notes/calibration-timing.md`), so at code 60 the reference's noise reaches the input with a
+gain of 60/16 in place of 60/4 on four times the area. At the same crossing the row now reads 18.50 pA/rtHz, and
+at the sign-off corners at most 17.08 (ff, code 60, against 18.68 before; core and DAC extracted), so the
+pending case is closed.
