@@ -55,13 +55,14 @@ let coarse = 0.5*(v_p - v_n + v_p0 - v_n0)
 set coarse = $&coarse
 
 * fine trip
-* 0.2 mV a strobe over 4.8 mV about the coarse trip. The trip lies between the first strobe that sets outp
-* and the strobe before it.
+* 0.3 mV a strobe over 12 mV about the coarse trip. The trip lies between the first strobe that sets outp
+* and the strobe before it. The window is three coarse steps wide, because a mismatch sample can trip a
+* strobe after its bracket in the coarse ramp (sample 4 at tt did, and fell below a 4.8 mV window).
 alterparam centre = $coarse
-alterparam span = 2.4m
-alterparam strobes = 24
+alterparam span = 6m
+alterparam strobes = 40
 reset
-tran 10n 32u
+tran 10n 50u
 let vh = 0.5*v(vsup)[0]
 meas tran t_trip when v(outp)=$&vh rise=1 from=2.1u
 let t_pre = 2u + floor((t_trip - 2u)/1u)*1u
@@ -76,9 +77,9 @@ let offset_mv = 500*(v_p - v_n + v_p0 - v_n0)
 let tdec_ns = 1e9*(t_trip - t_edge)
 
 * idle
-* The comparator alone, clock stopped low since 25.5 us.
-meas tran i_all avg i(Vsup) from=28u to=32u
-meas tran i_buf avg i(Vbuf) from=28u to=32u
+* The comparator alone, clock stopped low since 41.5 us.
+meas tran i_all avg i(Vsup) from=46u to=50u
+meas tran i_buf avg i(Vbuf) from=46u to=50u
 let idle_ua = -1e6*(i_all + i_buf)
 
 echo "offset_mv = $&offset_mv"

@@ -39,8 +39,13 @@ The picture is made by `layout/png.py` from `build/gds/tr_comp.gds`.
 The comparator's own configuration has two rows. `comp_offset_alone` is the offset sigma over ten fixed-seed
 mismatch samples at tt (at most 1.7 mV), and `comp_trip_alone` is the trip point with the same source (1 kohm,
 2 pF) on both pins and no mismatch, at most 0.5 mV either way, which leaves only what the drawing adds. The `comp`
-bench finds the trip in two ramps of 20 and 24 strobes (4 mV, then 0.2 mV a strobe about the first result), so a
-drawn asymmetry of tens of mV still gives a figure. The result is the midpoint of the last 0.2 mV bracket.
+bench finds the trip in two ramps of 20 and 40 strobes (4 mV, then 0.3 mV a strobe over 12 mV about the first
+result), so a drawn asymmetry of tens of mV still gives a figure. The result is the midpoint of the last bracket.
+The fine ramp first took 0.2 mV a strobe over 4.8 mV. Sample 4 at tt then tripped below its window and gave no
+value, because a sample can trip a strobe after its bracket in the coarse ramp. With the wider window the ten
+samples at tt read -0.89 to 1.82 mV, sigma 0.74 mV, and the nominal trip 0.015 mV
+(`signoff sim signoff/tr_comp.toml comp --corner tt_1p20V_27C`, extracted). The table below is from the
+narrower ramp.
 
 `signoff run signoff/tr_comp.toml` passes: kit DRC clean, LVS match, capacitance extraction, the row on the
 extracted netlist, and the planted fault. The drawn area is 26271 um2.
