@@ -4,17 +4,10 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sg13 import ACTIV, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL3, NWELL, Drawing
+from sg13 import (ACTIV, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, TOPVIA1,
+                  VIA3, VIA4, Drawing)
 
 OUT = "build/gds/tr_comp.gds"
-
-# LAYERS not in the shared module (GDS layer, datatype)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
 
 # NETS: the right half is the left half's mirror image with every p and n net exchanged
 MIRROR = {"gp": "gn", "dp": "dn", "xp": "xn", "sp_b": "sn_b", "outn": "outp", "nb": "na", "inp": "inn"}

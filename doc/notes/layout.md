@@ -3,12 +3,16 @@
 Each drawn block is a short klayout.db script in `layout/` that places the kit's PCells (library `SG13_dev`, one
 variant per parameter set, parameters as strings such as `"4u"`) and wires them with plain boxes. `layout/sg13.py`
 holds what the scripts share: the layer numbers, a `Drawing` with `box`, `label`, `device`, `contact`, `via1` and
-`via2`, all in um. Scripts run from the project's root and write `build/gds/CELL.gds`, which is never committed:
+`via2`, all in um. `layout/rows.py` holds the row style of the core and the bias: single-finger devices in rows,
+drains and sources up to Metal2 tracks above a row and gates down to tracks below it, one Metal3 spine per net
+left of the rows, tie lines, and a labelled Metal1 pad under each port's spine. Scripts run from the project's root
+and write `build/gds/CELL.gds`, which is never committed:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tr_trimdac.py
 
-`make gds` draws every block in `LAYOUTS`, `make rules` runs the project's rule script on them, and `make build`
-does both, so CI draws every layout from source and checks it before sign-off.
+`make gds` draws every block (`layout/tr_*.py`), `make rules` runs the project's rule script on them, and `make
+build` does both, so CI draws every layout from source and checks it before sign-off. Every KLayout run gets a
+temporary folder of its own (`doc/notes/klayout-tmp.md`).
 
 ## Conventions
 
