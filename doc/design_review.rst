@@ -219,7 +219,8 @@ Review of the specification built
      - Sixteen reference diodes fed 1.96 uA in place of four fed 0.49 uA: four times the gm on the line for about
        a fifth more gate capacitance, ILSB unchanged (``doc/notes/calibration-timing.md``). The same held-reset
        case now reads 0.0003 mV. Bias start-up rerun at ss and at the crossings (``doc/notes/crossings.md``).
-     - Rows ``dac_settle`` and ``dac_settle_hot`` (ss at 85 °C), ``offset_cal_hot``; ``bias_startup``.
+     - Rows ``dac_settle`` and ``dac_settle_hot`` (ss at 85 °C), ``offset_cal_hot``; ``bias_startup``. In the CI
+       run of c8d2bee the first strobe comes 13 to 16 cycles after the DAC has settled (14 at ss, 85 °C).
    * - F2. ``strobe_margin`` timed the multiplier's ``rb`` node and ``bias_startup`` the bias leg's current, so
        neither saw F1, and ``offset_raw`` was read while the line crept.
      - moderate
@@ -246,7 +247,7 @@ Review of the specification built
      - The model's static part is fitted to the blocks apart and its gain is compared with ``tr_top``'s
        transistors on a record of fast photocurrent steps at codes 3, 60 and the searched code
        (``doc/notes/model.md``).
-     - Row ``model_gain``: 1.07 / 1.48 / 0.85 % at tt / ss / ff.
+     - Row ``model_gain``: 1.07 / 1.48 / 0.85 % at tt / ss / ff in the CI run of c8d2bee.
    * - The common-centroid output pair is one device split in two; the matching that sets the dark level is the
        pair against the follower and Mcs against its vbd diode, which sits in the bias at another L.
      - minor
@@ -260,4 +261,5 @@ Review of the specification built
        ``doc/notes/comp-layout.md``); their wire loads left the schematics, and every block of the models
        configuration is now extracted.
      - ``signoff/tr_bias.toml`` and ``signoff/tr_comp.toml`` (DRC, LVS, extraction, own rows, one fault each);
-       every row of ``signoff/transresistor.toml``.
+       every row of ``signoff/transresistor.toml``. All five configurations ended in SIGNOFF PASS in the CI run
+       of c8d2bee, with every fault caught.

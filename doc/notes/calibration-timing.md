@@ -54,3 +54,22 @@ noise gain. ILSB stays at 122 nA. The sixteen units sit in the middle four rows 
 The larger leg adds about a third to the gate area on the multiplier's PMOS line `gp`, which slowed the bias
 start-up before (`doc/notes/bias-startup-margin.md`). `biasstart` at ss_1p08V_0C now reads 6.50 us on the 1 us
 ramp (5.73 us in the last CI run) with `ibias_end` 11.47 uA and `startup_end` 24.0 nA.
+
+## Rows the change bears on
+
+Worst value over the sign-off corners in the CI run of 23ed8eb (four reference diodes, core and DAC extracted)
+and in the CI run of c8d2bee (sixteen, all four blocks extracted):
+
+| row | limit | 23ed8eb | c8d2bee |
+|---|---|---|---|
+| `linearity_codes` | at most 1.5 % FS | 1.377 (ss, code 3) | 1.377 (ss, code 3) |
+| `noise_codes` | at most 20 pA/rtHz | 18.68 (ff, code 60) | 17.08 (ff, code 60) |
+| `dac_step` | at most 0.25 LSB | 0.234 (ff, 0.18 V) | 0.234 (ff, 0.18 V) |
+| `dac_gain` | 0.95 to 1.06 | 0.974 to 1.038 | 0.974 to 1.039 |
+| `bias_startup` | at most 10 us | 5.73 (ss, 1 us ramp) | 7.25 (ff, 1 us ramp) |
+| `ibias_end` | at least 5.1 uA | 10.22 (ss) | 11.47 (ss) |
+| `supply_current` | at most 100 uA | 59.0 | 60.5 |
+| `offset_raw` (reported) | none | -18.9 to 32.8 mV | -16.3 to 35.1 mV, read on a settled DAC |
+
+The reference's share of the noise at code 60 falls with the gain of 60/16 in place of 60/4, which is what moved
+`noise_codes`. The rows that do not depend on the reference's size stayed within their last digit.

@@ -42,3 +42,29 @@ the first file written to the last, so a run that waited for a core counts only 
 
 The rest of the drop is load: the two runs share the same machine with different work beside them, so the
 per-run times of unchanged benches (dc, psrr, loop) moved by 10 to 25 %.
+
+## Every block drawn (c8d2bee)
+
+The CI run of c8d2bee (`.ci/run` on a clean clone with an empty HOME) took 1175 s in all: the spec check of
+`transresistor` 1024 s and its three faults 98 s, with the four analog configurations beside it. Every analog
+block is extracted, and `frontend` runs 64 times (3 nominal, 30 for `offset_cal`, 10 for `offset_cal_ripple`,
+10 for `offset_cal_edge`, 11 at ss, 1.08 V, 85 °C). CPU seconds a bench, measured from each run's command file
+to its last file written:
+
+| bench | runs | CPU s | longest run |
+|---|---|---|---|
+| frontend | 64 | 4758 | 200 s |
+| compos | 30 | 1954 | 74 s |
+| psrr | 9 | 211 | 28 s |
+| step | 6 | 192 | 98 s |
+| biasstart | 6 | 188 | 48 s |
+| dc | 9 | 180 | 24 s |
+| model | 3 | 151 | 58 s |
+| settle | 8 | 151 | 20 s |
+| loop | 33 | 125 | 5 s |
+| flow | 1 | 50 | 50 s |
+| supply, ac, noise, logic | 23 | 95 | 37 s |
+
+The frontend runs with all four blocks extracted took no longer a run than the 43 of the earlier run (74 s
+against 100 s on average, on a machine less loaded), so the 21 new runs cost about 1600 CPU s and the whole CI
+stayed under 20 minutes.

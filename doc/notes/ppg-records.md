@@ -40,6 +40,25 @@ records alone about 10 s of it.
   it. The SNR compares the pulse (the noiseless output) with everything else, each in 0.5 to 5 Hz over the
   last 27 s of its segment.
 
+## Results with the model fitted to the blocks apart
+
+The model now takes its static part from the blocks apart and the trim as a DAC current at the core's input
+(`doc/notes/model.md`), and the trim DAC has sixteen reference diodes. We ran `python -m model.ppg` on the three
+`params.json` files of the CI run of c8d2bee (all four blocks extracted), the same records and seed as below:
+
+| figure | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_85C |
+|---|---|---|---|
+| linearity over the record, % FS | 0.300 | 0.348 | 0.427 |
+| model, static, 0 to 20 uA, % FS | 0.294 | 0.340 | 0.423 |
+| noise folded into each sample, nA rms | 6.21 | 6.16 | 6.23 |
+| 352 Hz spur (the 100 kHz ripple), nA rms at the input | 12.6 | 13.3 | 11.4 |
+| pulse SNR, 0.1 % of 2 uA at 40 and 180/min, dB | -2.8, -5.1 | -3.1, -5.3 | -2.6, -4.9 |
+| pulse SNR, 2 % of 18 uA at 40 and 180/min, dB | 39.7, 39.8 | 39.4, 39.5 | 40.0, 40.0 |
+| calibrated offset over 10000 comparator offsets, worst | 7.05 mV | 7.16 mV | 6.25 mV |
+
+The figures moved by at most 0.02 % FS in linearity, 1 nA rms in the spurs and 0.4 dB in the SNR. The tables
+below are the earlier run, before this change.
+
 ## Results
 
 **Linearity.** The record's bins reach 0.12 to 19.90 uA.
