@@ -54,7 +54,7 @@ The same bench on the schematic (`signoff sim signoff/tr_bias.toml bias --schema
 and sensitivities within 0.1%, with start-up times of 5.35, 6.39 and 5.28 us.
 
 In the whole front end, the models configuration with the bias's layout key added, `biasstart` at ss_1p08V_0C
-reads the following (front end's deck and fixture as committed, `tr_core`, `tr_trimdac` and `tr_bias` extracted,
+reads the following (the biasstart deck and fixture before the strobe was held high, `tr_core`, `tr_trimdac` and `tr_bias` extracted,
 the comparator a schematic):
 
 | figure | bias extracted | bias schematic |

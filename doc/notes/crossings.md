@@ -12,9 +12,10 @@ cal_cycles, strobe_margin, trim_margin) is the whole circuit, not a block's benc
 
 After the trim DAC took sixteen reference diodes fed 1.96 uA and the bias and the comparator were drawn, we reran
 the benches that this change bears on at the seven crossings, with all four blocks extracted:
-`signoff sim build/work/lead/x/crossings.toml frontend biasstart noise --corner $X --samples 0 -j 4`, where the
-configuration is `bench/crossings.toml` without the faults and without the frontend rows that set their own
-corners or `at` (ripple phases, hot rows), so that the whole circuit runs once a crossing.
+`signoff sim CONFIG frontend biasstart noise --corner $X --samples 0 -j 4`, where CONFIG was a scratch copy of
+`signoff/transresistor.toml` (not kept) with the seven corners of `bench/crossings.toml` added and without the
+faults and the frontend rows that set their own corners or `at` (ripple phases, hot rows), so that the whole
+circuit runs once a crossing.
 
 | crossing | bias_startup, 1 us ramp | dac_settle (cycles) | raw_settle (cycles) | dac_lag_lsb | offset_cal | span | noise_codes, code 60 |
 |---|---|---|---|---|---|---|---|
