@@ -4,6 +4,8 @@ bias: start-up of the bias block from all-zero on a 1 us VDD ramp, loaded by the
 .include $ROOT/ip/tr_core.spice
 .include $ROOT/ip/tr_trimdac.spice
 .include $ROOT/bench/photodiode.spice
+.include $ROOT/bench/codebuf.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * LOADS
 * Ammeters at the bias block's supply (vib), ground (vis), DAC reference (vidac) and start-up return (visu).
@@ -13,10 +15,12 @@ vidac ibdacb ibdac dc 0
 visu vsu 0 dc 0
 xbias vddb vssb vsu vbp vbd ibdacb tr_bias
 xcore vddp 0 iin vout vbp vbd y y amp amp tr_core
-xdac vddp 0 iin 0 0 0 0 0 d5 0 ibdac tr_trimdac
+xdac vddp 0 iin d0 d1 d2 d3 d4 d5 dh ibdac tr_trimdac
 xpd iin ctl photodiode
 vctl ctl 0 dc 10
-vd5 d5 0 dc {vdd}
+
+* CODE 32 THROUGH THE KIT BUFFERS
+xcb vddp 0 0 0 0 0 vddp 0 0 d0 d1 d2 d3 d4 d5 dh cmp_clk codebuf
 
 * SUPPLY
 rsup vramp vddp 10

@@ -1,4 +1,3 @@
-* tr_comp: current-starved PMOS-input StrongARM latch with an SR latch and RC-isolated inputs (IHP SG13G2)
 .subckt tr_comp vdd vss inp inn clk outp outn
 
 * INPUT ISOLATION

@@ -13,6 +13,15 @@ def finger(kind, w, l, left, right, gate, name):
     return dict(kind=kind, w=w, l=l, left=left, right=right, gate=gate, name=name)
 
 
+def fingers(count, kind, w, l, left, right, gate, name):
+    return [finger(kind, w, l, left, right, gate, name) for _ in range(count)]
+
+
+def dummy(kind, w, l):
+    rail = "vdd" if kind == "pmos" else "vss"
+    return finger(kind, w, l, rail, rail, rail, "dummy")
+
+
 def shape(f):
     # Below 0.3 um the PCell widens the ends to hold the contacts and moves the gate out by 30 nm.
     if f["w"] < 0.3:

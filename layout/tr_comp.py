@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from rows import GAP, SPINE, SPINE_W, TRACK, TRACK_W, dummy, finger, fingers, write
 from sg13 import (ACTIV, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, TOPVIA1,
                   VIA3, VIA4, Drawing)
 
@@ -17,30 +18,12 @@ LEFT_SPINES = ["xp", "dp", "sp_b", "outn", "ck_b", "tail", "clk", "vdd", "vss", 
 TRACK_ORDER = ["vss", "vdd", "tail", "tn1", "ck_b", "clk", "dp", "dn", "xp", "xn", "sp_b", "sn_b", "outn", "outp",
                "nb", "na", "gp", "gn"]
 
-GAP = 0.8  # between the diffusions of neighbouring fingers
-TRACK = 0.7  # Metal2 track pitch
-TRACK_W = 0.3
 TRACK_CLEAR = 1.0  # between the ends of two tracks on one level
-SPINE = 1.0  # Metal3 spine pitch
-SPINE_W = 0.3
 EDGE = 1.5  # from the widest row to the first spine
 
 
 def mirrored(net):
     return MIRROR.get(net, net)
-
-
-def finger(kind, w, l, left, right, gate, name):
-    return dict(kind=kind, w=w, l=l, left=left, right=right, gate=gate, name=name)
-
-
-def fingers(count, kind, w, l, left, right, gate, name):
-    return [finger(kind, w, l, left, right, gate, name) for _ in range(count)]
-
-
-def dummy(kind, w, l):
-    rail = "vdd" if kind == "pmos" else "vss"
-    return finger(kind, w, l, rail, rail, rail, "dummy")
 
 
 def flipped(f):
@@ -394,9 +377,7 @@ def main():
         d.box(METAL2, x - 0.3, floor - 0.3, x + 0.3, floor + 0.3)
         d.label(METAL1_TEXT, x, floor, net)
     router.spines()
-
-    os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    d.write(OUT)
+    write(d, OUT)
 
 
 main()

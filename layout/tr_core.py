@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rows import TRACK, Router, draw_row, finger, stack, tie_line, write
+from rows import TRACK, Router, draw_row, dummy, finger, fingers, stack, tie_line, write
 from sg13 import METAL3, METAL4, NWELL, TOPMETAL1, TOPVIA1, VIA3, Drawing
 
 OUT = "build/gds/tr_core.gds"
@@ -10,14 +10,6 @@ OUT = "build/gds/tr_core.gds"
 PORTS = ["vdd", "vss", "iin", "vout", "vbp", "vbd", "y", "g4", "amp", "cgate"]
 INNER = ["m", "d4", "fix", "snk"]
 NETS = PORTS + INNER
-
-def fingers(count, kind, w, l, left, right, gate, name):
-    return [finger(kind, w, l, left, right, gate, name) for _ in range(count)]
-
-
-def dummy(kind, w, l):
-    rail = "vdd" if kind == "pmos" else "vss"
-    return finger(kind, w, l, rail, rail, rail, "dummy")
 
 
 def interleave(a, b, pattern):

@@ -41,8 +41,8 @@ line (1 um wide) lies above every PMOS row. Row 4 gets a second ntap1 line below
 
 `signoff run signoff/tr_bias.toml` passes with kit DRC clean, LVS matched (36 devices, 6 ports), capacitance
 extraction (2346 fF of wiring) and the planted fault `bias_open_strap` caught by LVS. The block bench is
-`bench/bias.spice`, where the bias drives the schematics of the core and the trim DAC (code 32, 10 uA of
-photocurrent) from VDD through 10 ohm after a 1 us ramp from all-zero. Figures on the extracted layout:
+`bench/bias.spice`, where the bias drives the schematics of the core and the trim DAC (code 32 through kit buffers,
+10 uA of photocurrent) from VDD through 10 ohm after a 1 us ramp from all-zero. Figures on the extracted layout:
 
 | corner | ibias_end_ua | vdd_sens_pct | start_us | startup_end_na |
 |---|---|---|---|---|

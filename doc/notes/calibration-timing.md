@@ -41,9 +41,11 @@ below where the output showed 1.4 LSB.
 
 On the design as it was (4 reference units at 0.49 uA), with this bench and post script copied into a checkout of
 that design, `signoff sim signoff/transresistor.toml frontend --corner ss_1p08V_0C --at temp=85 --samples 0`
-printed `dac_margin_cycles = -15`, `raw_margin_cycles = -25` and `dac_lag_lsb = 2.90`: the row fails there, and
-the raw offset was read 4.5 to 12 mV low. With the fix the same command prints 14, 4 and 0.091, and the raw
-offset rises from 12.4 to 18.2 mV because it is no longer read on a creeping line.
+printed `dac_margin_cycles = -15`, `raw_margin_cycles = -25` and `dac_lag_lsb = 2.90` (core and DAC extracted,
+bias and comparator schematic): the row fails there, and the raw offset was read 4.5 to 12 mV low. With the fix
+the same command, in the same views, prints 14, 4 and 0.091, and the raw offset rises from 12.4 to 18.2 mV
+because it is no longer read on a creeping line. In the CI run of c8d2bee, all four blocks extracted, the row
+reads 14 cycles there and 13 to 16 at the sign-off corners.
 
 ## The fix
 
@@ -52,8 +54,10 @@ times the gm on the line for about a fifth more gate capacitance, and at high co
 noise gain. ILSB stays at 122 nA. The sixteen units sit in the middle four rows of the DAC's array.
 
 The larger leg adds about a third to the gate area on the multiplier's PMOS line `gp`, which slowed the bias
-start-up before (`doc/notes/bias-startup-margin.md`). `biasstart` at ss_1p08V_0C now reads 6.50 us on the 1 us
-ramp (5.73 us in the last CI run) with `ibias_end` 11.47 uA and `startup_end` 24.0 nA.
+start-up before (`doc/notes/bias-startup-margin.md`). With the bias still a schematic, `biasstart` at
+ss_1p08V_0C read 6.50 us on the 1 us ramp (5.73 us in the CI run of 23ed8eb) with `ibias_end` 11.47 uA and
+`startup_end` 24.0 nA. In the CI run of c8d2bee, the bias drawn and extracted, it reads 3.22, 6.90 and 7.25 us at
+tt, ss and ff, and 9.50 us at the ff_1p08V_85C crossing (`doc/notes/crossings.md`).
 
 ## Rows the change bears on
 

@@ -76,8 +76,11 @@ schematic:
 | ff_1p32V_85C | 1.43 / 0.88 mV | 1.09 / 0.57 mV | 0.34 / 0.39 mV | 70-76 / 114-120 ns |
 
 Every row holds on the extracted comparator (`comp_offset` at most 1.7 mV, `comp_trip` within 1.7 mV,
-`comp_kick` at most 0.5 mV). The longer integration divides the latch's mismatch by more gain, so the offset
-sigma falls. The kick at ff grows by 0.04 mV with the slower decision. A nominal `frontend` run at tt with the
+`comp_kick` at most 0.5 mV). The offset sigma falls by about a third. Two causes may share in it and were not
+separated: the longer integration on the drawn wiring gives the pair more gain ahead of the latch's mismatch,
+and the extracted netlist lists its devices (one per finger) in another order, so the ten samples are other
+draws of the same statistics, whose sigma is known only to about ±25 % from ten samples. The kick at ff grows by
+0.04 mV with the slower decision. A nominal `frontend` run at tt with the
 extracted comparator gave the same search and `offset_cal_mv` (-0.569 mV) as the schematic.
 
 ## Design failures, cause and fix

@@ -161,7 +161,9 @@ most 0.5 mV) are met at all three corners. The crossings are in `doc/notes/cross
 The comparator is now drawn (`doc/notes/comp-layout.md`) and the models configuration simulates its extracted
 layout, so the rows above now run on it; the figures of the whole sign-off on the drawn block are in the README.
 Its estimated wire loads left the schematic. The drawn wiring puts 38 fF on `xp` and 29 fF on `dp`, so the
-decision takes about twice as long (86 to 120 ns), still well inside the strobe's high phase.
+decision takes about twice as long (86 to 120 ns in `compos` on the extracted comparator, scratch configuration,
+`doc/notes/comp-layout.md`), still well inside the strobe's high phase. In the CI run of c8d2bee the offset sigma
+is 0.71 to 0.92 mV, the mean trip point at most 1.06 mV and the differential kick at most 0.434 mV (limit 0.5).
 
 ## Open
 
