@@ -13,7 +13,7 @@ vsup vsrc 0 dc {vdd} ac 0
 .control
 set num_threads=1
 
-* DYNAMICS AT 10 UA
+* TRANSFER AT 10 UA
 alter vctl dc = 10
 ac dec 20 1k 3meg
 let zt = v(vout)*1e6

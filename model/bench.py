@@ -12,11 +12,14 @@ from model import fit, params, spice
 from model.frontend import FrontEnd
 
 BLOCKS = spice.ROOT / "bench" / "model_blocks.spice"
+CORE = spice.ROOT / "bench" / "model_core.spice"
 TOP = spice.ROOT / "bench" / "model_top.spice"
 CELLS = ("tr_core", "tr_bias", "tr_trimdac", "tr_comp", "sg13g2_buf_1")
 FULL_SCALE = 20e-6
+MID_CODE = 32                      # the only DAC state the static fit sees
+TOP_CODE = 63
 AC_CURRENT = 10e-6                 # ac, supply and noise analyses
-TRANSFER_DEGREE = 7                # over the core's whole input, 0 to 30 uA; degree 6 left 0.09 mV there
+TRANSFER_DEGREE = 7                # over every code's window, about 29 uA; degree 6 left 0.09 mV there
 DYNAMICS_TOP = 1e6                 # poles fitted up to here, about twice the bandwidth
 SUPPLY_ORDER = 3
 SUPPLY_REFERENCE = 1e6
@@ -32,8 +35,8 @@ SUPPLY_ERROR = 0.1
 
 # STEPS ON THE TRANSISTORS
 # The transient starts at 10 uA, goes dark, and then runs one segment a code. Each segment sets its code in the
-# dark, waits for the DAC's line, and steps the light through LEVELS with fast edges. The steps sit a few time
-# constants apart, so every edge's settling is in the record as well as the levels.
+# dark, waits for the DAC's line, and steps the light through LEVELS with fast edges. Every level settles within
+# its hold, and the gain is read from those settled levels; the edges between them are what the tracking compares.
 START_CURRENT = 10e-6
 LIGHT_OFF = 1e-6
 FIRST_CODE = 4e-6
@@ -43,11 +46,12 @@ HOLD = 10e-6
 EDGE = 50e-9
 END_CODES = (3, 60)                # the ends of the calibrated range
 LEAD = 1e-6                        # dark kept at the start of each comparison
-SETTLED = 0.05e-3                  # largest drift of the dark level over the 2 us before the steps, V
+SETTLED = 0.05e-3                  # largest drift of a settled level over DRIFT before it is read, V
+DRIFT = 2e-6
+SMALLEST_STEP = 10e-3              # a step's height on either side, below which it is not normalised, V
 GRID = 10e-9                       # even grid of the comparison
 TRAN_STEP = 10e-9
 TRAN_MAX = 50e-9
-DAC_NAMES = ("0", "32", "63", "half")
 
 
 class BenchError(Exception):
@@ -91,66 +95,68 @@ def _crossing(freq, level_db, target_db):
     return float(10 ** (math.log10(freq[k - 1]) + share * math.log10(freq[k] / freq[k - 1])))
 
 
-# STATIC PART FROM THE BLOCKS
+# STATIC PART AT CODE 32
 
-def dac_currents(dac, node):
-    """The DAC's currents at codes 0, 32, 63 and of the half cell alone (less code 0), each read at the core's
-    node level; dac maps each of DAC_NAMES to (output level, current) of its sweep."""
-    current = {}
-    for name in DAC_NAMES:
-        level, value = dac[name]
-        _check(level[0] <= node <= level[-1], f"core's node sits at {node:.4g} V, outside the DAC's sweep "
-               f"({level[0]:.3g} to {level[-1]:.3g} V)")
-        current[name] = float(np.interp(node, level, value))
-    _check(current["0"] < current["32"] < current["63"], "DAC current does not rise with the code ("
-           + ", ".join(f"{current[n] * 1e9:.4g}" for n in ("0", "32", "63")) + " nA at codes 0, 32, 63)")
-    return current["0"], current["32"], current["63"], current["half"] - current["0"]
+def static_fit(core, corner):
+    """Params of the static transfer and the trim from the core with its DAC at code 32, swept in light, with
+    the dynamics, noise and supply coupling still unknown (nan), and the fit's quality. core holds the light
+    'iph', 'v(vout)', the DAC's current 'idac', the input node 'node' and the reference 'vr'. Every other
+    code is the code-32 current scaled by its share of units, so the half cell is half a unit."""
+    order = np.argsort(core["iph"])
+    light, vout, idac, node = (core[name][order] for name in ("iph", "v(vout)", "idac", "node"))
+    _check(np.all(np.diff(vout) > 0), "core sweep: vout does not rise at every step of the light")
+    _check(light[0] <= 0 <= light[-1], f"core sweep {light[0] * 1e6:.3g} to {light[-1] * 1e6:.3g} uA "
+           "does not hold the dark")
+    current = float(np.interp(0.0, light, idac))
+    _check(current > 0, f"DAC sinks {current * 1e9:.3g} nA at code {MID_CODE}")
+    lsb = current / MID_CODE
 
+    # From code 0 in the dark to full scale above code 63 with its half cell; 1 nA of slack on each end.
+    lowest, highest = -MID_CODE * lsb, (TOP_CODE + 0.5 - MID_CODE) * lsb + FULL_SCALE
+    _check(light[0] <= lowest + 1e-9 and light[-1] >= highest - 1e-9, f"core sweep {light[0] * 1e6:.4g} to "
+           f"{light[-1] * 1e6:.4g} uA does not cover {lowest * 1e6:.4g} to {highest * 1e6:.4g} uA")
 
-def static_fit(core, dac, corner):
-    """Params of the static transfer and the trim from the core's sweep and the DAC's, with the small-signal
-    parameters still unknown (nan), and the fit's quality. core holds the core's input current 'itotal',
-    'v(vout)', its input node 'node' and the reference 'vr'."""
-    order = np.argsort(core["itotal"])
-    total, vout, node = core["itotal"][order], core["v(vout)"][order], core["node"][order]
-    _check(np.all(np.diff(vout) > 0), "core sweep: vout does not rise at every step of the input current")
-
-    # The DAC's output conductance is a few uS, so it is read where the core holds its node at code 32.
-    level = float(np.interp(dac["32"][1][0], total, node))
-    for _ in range(3):
-        i0, i32, i63, ihalf = dac_currents(dac, level)
-        level = float(np.interp(i32, total, node))
-    _check(ihalf > 0, f"half cell gives {ihalf * 1e9:.3g} nA")
-    # Code 0 leaks a few pA either way, which the fit reaches by extrapolating that far.
-    lowest, highest = i0, i63 + ihalf + FULL_SCALE
-    _check(total[0] <= lowest + 1e-9 and total[-1] >= highest, f"core sweep {total[0] * 1e6:.3g} to "
-           f"{total[-1] * 1e6:.3g} uA does not cover {lowest * 1e6:.3g} to {highest * 1e6:.3g} uA")
-    dac_lsb, dac_bow = fit.fit_codes(i0, i32, i63)
-
-    dark, rt, bow, residual = fit.fit_transfer(total - i32, vout, FULL_SCALE, TRANSFER_DEGREE)
+    dark, rt, bow, residual = fit.fit_transfer(light, vout, FULL_SCALE, TRANSFER_DEGREE)
     span = vout[-1] - vout[0]
     _check(residual <= TRANSFER_RESIDUAL_PCT_FS / 100 * span,
            f"transfer fit leaves {residual * 1e3:.3g} mV, above {TRANSFER_RESIDUAL_PCT_FS} % of the span")
     unknown = math.nan
     static = params.Params(
         corner=corner, full_scale_a=FULL_SCALE, dark_level_v=dark, transresistance_ohm=rt, nonlinearity=bow,
-        dac_lsb_a=dac_lsb, dac_bow_a=dac_bow, dac_half_a=ihalf, vref_v=float(core["vr"][0]),
+        dac_lsb_a=lsb, dac_bow_a=0.0, dac_half_a=lsb / 2, vref_v=float(core["vr"][0]),
         pole_hz=unknown, pair_hz=unknown, pair_q=unknown, noise_white_a_rthz=unknown, noise_corner_hz=unknown,
         supply_numerator=(unknown,), supply_denominator=(1.0,), supply_reference_hz=SUPPLY_REFERENCE,
         supply_max_hz=unknown, comparator_offset_sigma_v=COMPARATOR_SIGMA)
-    quality = {"transfer_residual_mv": residual * 1e3, "node_v": level, "dac_code32_a": i32}
+    quality = {"transfer_residual_mv": residual * 1e3, "node_v": float(np.interp(0.0, light, node)),
+               "dac_code32_a": current}
     return static, quality
 
 
-# SMALL-SIGNAL PART FROM THE WHOLE CIRCUIT
+# DYNAMICS ON THE CORE ALONE
 
-def small_signal_fit(static, ac, supply, noise):
-    """Params with the dynamics, noise and supply coupling fitted to the .ac, supply .ac and .noise of tr_top
-    at 10 uA and code 32, and the fit's quality."""
-    freq = ac["frequency"].real
-    pole, pair, q, dyn_error = fit.fit_dynamics(freq, ac["zt"], DYNAMICS_TOP)
-    _check(dyn_error <= DYNAMICS_ERROR, f"pole fit misses the transfer by {dyn_error * 100:.3g} % "
+def dynamics_fit(static, ac):
+    """Params with the poles fitted to the .ac of the core alone at 10 uA and code 32's current, and the fit's
+    quality."""
+    pole, pair, q, error = fit.fit_dynamics(ac["frequency"].real, ac["zt"], DYNAMICS_TOP)
+    _check(error <= DYNAMICS_ERROR, f"pole fit misses the core's transfer by {error * 100:.3g} % "
            f"up to {DYNAMICS_TOP:g} Hz")
+    fitted = dataclasses.replace(static, pole_hz=pole, pair_hz=pair, pair_q=q)
+    return fitted, {"dynamics_error_pct": error * 100, "core_rt_10u_ohm": float(abs(ac["zt"][0]))}
+
+
+def write_core_input(path, dac_current):
+    """vctl at 10 uA of light plus the DAC's current at code 32, which the core alone has no DAC to sink."""
+    level = (AC_CURRENT + dac_current) * 1e6
+    Path(path).write_text(f"vctl ctl 0 dc {level:.9g} ac 1\n")
+
+
+# NOISE AND SUPPLY COUPLING FROM THE WHOLE CIRCUIT
+
+def coupling_fit(fitted, ac, supply, noise):
+    """Params with the noise and supply coupling fitted to the .noise and supply .ac of tr_top at 10 uA and
+    code 32, where the DAC's own noise and supply paths reach the input, and the fit's quality. ac, the
+    transfer of tr_top, is only read for its figures."""
+    freq = ac["frequency"].real
     magnitude_db = 20 * np.log10(np.abs(ac["zt"]) / np.abs(ac["zt"][0]))
 
     sfreq = supply["frequency"].real
@@ -161,10 +167,9 @@ def small_signal_fit(static, ac, supply, noise):
     _check(noise_error <= NOISE_ERROR_DB, f"noise fit misses by {noise_error:.3g} dB")
 
     fitted = dataclasses.replace(
-        static, pole_hz=pole, pair_hz=pair, pair_q=q, noise_white_a_rthz=white, noise_corner_hz=corner_hz,
+        fitted, noise_white_a_rthz=white, noise_corner_hz=corner_hz,
         supply_numerator=numerator, supply_denominator=denominator, supply_max_hz=float(f"{sfreq[-1]:.6g}"))
     quality = {
-        "dynamics_error_pct": dyn_error * 100,
         "supply_error_pct": sup_error * 100,
         "noise_error_db": noise_error,
         "transistor_rt_10u_ohm": float(abs(ac["zt"][0])),
@@ -219,30 +224,53 @@ def write_record(path, segments, time, current):
 
 # COMPARISON
 
+def _moment(hold):
+    return "the first edge" if hold == 0 else f"the end of level {hold} ({LEVELS[hold - 1] * 1e6:.3g} uA)"
+
+
 def compare(tran, model, segment, time, current):
-    """Model against transistors over one segment, from LEAD before its first edge to its end, on an even grid.
-    Each gain is the least-squares slope of vout against the photocurrent, settling included. The model starts
-    from the steady state in the dark at the segment's code, as the transistors do. Also returned: the dark
-    level before the steps, vout at the end of each level, and the rms difference in % of the transistors'
-    swing."""
+    """Model against transistors over one segment. The gains are the best-fit slopes of the settled levels
+    against the light: vout in the dark before the first edge and at the end of each hold, on the transistors,
+    and the model's static transfer at the same light. The tracking compares the step responses, each
+    normalised to its own side's settled levels so that a static error does not enter it: over each hold,
+    n = (v - S_before)/(S_after - S_before), and the figure is the rms of n_model - n_transistors over the
+    segment's holds, in %. The model starts from its steady state in the dark at the segment's code."""
     grid = np.linspace(segment.steps - LEAD, segment.end, int(round((segment.end - segment.steps + LEAD) / GRID)) + 1)
     fine = np.interp(grid, time, current)
     _check(np.max(np.abs(np.interp(grid, tran["time"], tran["iph"]) - fine)) < 1e-12,
            f"photocurrent of the transient is not the record in segment {segment.name}")
-    dark, before = np.interp([segment.steps, segment.steps - 2e-6], tran["time"], tran["v(vout)"])
-    _check(abs(dark - before) <= SETTLED, f"dark level at code {segment.code} still moves "
-           f"{abs(dark - before) * 1e3:.3g} mV in the 2 us before the steps")
+
+    # SETTLED LEVELS
+    light = np.array((0.0, *LEVELS))
+    ends = segment.steps + HOLD * np.arange(light.size) - GRID
+    settled = np.interp(ends, tran["time"], tran["v(vout)"])
+    drift = settled - np.interp(ends - DRIFT, tran["time"], tran["v(vout)"])
+    worst = int(np.argmax(np.abs(drift)))
+    _check(abs(drift[worst]) <= SETTLED, f"vout at code {segment.code} still moves {abs(drift[worst]) * 1e3:.3g} "
+           f"mV in the {DRIFT * 1e6:.3g} us before {_moment(worst)}")
+    static = np.asarray(model.transfer(light, segment.code, segment.half), dtype=float)
+
+    # TRACKING OF THE STEPS
     transistors = np.interp(grid, tran["time"], tran["v(vout)"])
     behavioural = model.respond(grid, fine, segment.code, segment.half)
-    ends = segment.steps + HOLD * np.arange(1, len(LEVELS) + 1) - GRID
+    inside = grid >= segment.steps
+    hold = np.minimum(((grid[inside] - segment.steps) / HOLD).astype(int), len(LEVELS) - 1)
+    normalised = []
+    for side, wave, levels in (("transistors", transistors, settled), ("model", behavioural, static)):
+        heights = np.diff(levels)
+        _check(np.min(np.abs(heights)) >= SMALLEST_STEP, f"a step of the {side} at code {segment.code} is only "
+               f"{np.min(np.abs(heights)) * 1e3:.3g} mV high")
+        normalised.append((wave[inside] - levels[hold]) / heights[hold])
+    tracking = 100 * float(np.sqrt(np.mean((normalised[1] - normalised[0]) ** 2)))
+
     return {
-        "gain_transistors_ohm": best_fit_line(fine, transistors)[0],
-        "gain_model_ohm": best_fit_line(fine, behavioural)[0],
-        "dark_transistors_v": float(dark),
-        "dark_model_v": float(model.dark(segment.code, segment.half)),
-        "settled_transistors_v": [float(v) for v in np.interp(ends, grid, transistors)],
-        "settled_model_v": [float(v) for v in np.interp(ends, grid, behavioural)],
-        "track_err_pct": 100 * float(np.sqrt(np.mean((behavioural - transistors) ** 2))) / float(np.ptp(transistors)),
+        "gain_transistors_ohm": best_fit_line(light, settled)[0],
+        "gain_model_ohm": best_fit_line(light, static)[0],
+        "dark_transistors_v": float(settled[0]),
+        "dark_model_v": float(static[0]),
+        "settled_transistors_v": [float(v) for v in settled],
+        "settled_model_v": [float(v) for v in static],
+        "track_err_pct": tracking,
     }
 
 
@@ -254,16 +282,19 @@ def gain_error_pct(transistors, behavioural):
 def main():
     run_dir, header, netlist, corner = _environment()
 
-    # BLOCKS
+    # STATIC PART AT CODE 32
     spice.write_deck(BLOCKS, header, netlist, run_dir / "model_blocks.sp")
     spice.run(run_dir / "model_blocks.sp", run_dir / "model_blocks.log")
-    core = spice.read(run_dir / "model_core.raw", ["itotal", "v(vout)", "node", "vr"], min_points=41)
-    dac = {}
-    for name in DAC_NAMES:
-        record = spice.read(run_dir / f"model_dac{name}.raw", ["v(level)", "idac"], min_points=11)
-        dac[name] = (record["v(level)"], record["idac"])
-    static, static_quality = static_fit(core, dac, corner)
+    core = spice.read(run_dir / "model_static.raw", ["iph", "v(vout)", "idac", "node", "vr"], min_points=41)
+    static, static_quality = static_fit(core, corner)
     searched = FrontEnd(static).search()
+
+    # DYNAMICS ON THE CORE ALONE
+    write_core_input(run_dir / "core_input.spice", static_quality["dac_code32_a"])
+    spice.write_deck(CORE, header, netlist, run_dir / "model_core.sp")
+    spice.run(run_dir / "model_core.sp", run_dir / "model_core.log")
+    core_ac = spice.read(run_dir / "model_core_ac.raw", ["frequency", "zt"], complex_ok=True, min_points=20)
+    fitted, dynamics_quality = dynamics_fit(static, core_ac)
 
     # WHOLE CIRCUIT
     segments, time, current = plan(searched.code)
@@ -273,7 +304,7 @@ def main():
     ac = spice.read(run_dir / "model_ac.raw", ["frequency", "zt"], complex_ok=True, min_points=20)
     supply = spice.read(run_dir / "model_supply.raw", ["frequency", "hs"], complex_ok=True, min_points=20)
     noise = spice.read(run_dir / "model_noise.raw", ["frequency", "inoise"], min_points=10)
-    fitted, small_quality = small_signal_fit(static, ac, supply, noise)
+    fitted, coupling_quality = coupling_fit(fitted, ac, supply, noise)
     model = FrontEnd(fitted)
 
     # COMPARISON
@@ -282,11 +313,12 @@ def main():
            f"not at {time[-1]:.6g} s")
     results = {s.name: compare(tran, model, s, time, current) for s in segments}
     errors = {name: gain_error_pct(r["gain_transistors_ohm"], r["gain_model_ohm"]) for name, r in results.items()}
+    tracking = {name: r["track_err_pct"] for name, r in results.items()}
     settled = max(np.max(np.abs(np.subtract(r["settled_model_v"], r["settled_transistors_v"])))
                   for r in results.values())
 
     params.save(fitted, run_dir / "params.json", notes={
-        **static_quality, **small_quality,
+        **static_quality, **dynamics_quality, **coupling_quality,
         "comparator_offset_sigma_v": "the comp_offset row's sigma budget; this bench runs no mismatch",
         "steps": {s.name: {"code": s.code, "half": s.half, **results[s.name]} for s in segments}})
 
@@ -296,9 +328,11 @@ def main():
         *((f"gain_err_{name}_pct", error) for name, error in errors.items()),
         ("settled_err_mv", settled * 1e3),
         ("dark_err_mv", max(abs(r["dark_model_v"] - r["dark_transistors_v"]) for r in results.values()) * 1e3),
-        ("track_err_pct", max(r["track_err_pct"] for r in results.values())),
+        ("track_err_pct", max(tracking.values())),
+        *((f"track_err_{name}_pct", error) for name, error in tracking.items()),
         ("cal_code", searched.code),
-        ("rt_10u_err_pct", gain_error_pct(small_quality["transistor_rt_10u_ohm"], float(model.slope(AC_CURRENT)))),
+        ("rt_10u_err_pct", gain_error_pct(coupling_quality["transistor_rt_10u_ohm"],
+                                          float(model.slope(AC_CURRENT)))),
         ("gain_kohm", model.gain() / 1e3),
         ("rt_dark_kohm", fitted.transresistance_ohm / 1e3),
         ("dark_mv", fitted.dark_level_v * 1e3),
@@ -309,6 +343,7 @@ def main():
         ("in_1k_pa_rthz", math.sqrt(model.input_noise_psd(1e3)) * 1e12),
         ("flicker_corner_hz", fitted.noise_corner_hz),
         ("bw_khz", model.bandwidth_hz() / 1e3),
+        ("bw_top_khz", coupling_quality["transistor_bw_khz"]),
         ("psrr_1k_db", float(model.supply_rejection_db(1e3))),
         ("psrr_100k_db", float(model.supply_rejection_db(100e3))),
     ]

@@ -12,67 +12,104 @@ from model import bench, spice
 ROOT = Path(__file__).resolve().parent.parent
 
 
-# STATIC FIT FROM THE BLOCKS
+# STATIC FIT AT CODE 32
 
-RT, DARK, ILSB, IHALF, NODE = 12e3, 0.145, 125e-9, 62e-9, 0.256
+RT, DARK, ILSB, NODE = 12e3, 0.145, 125e-9, 0.256
 
 
-def blocks(rt=RT, ilsb=ILSB, a2=-0.02, top=30e-6):
-    """Sweeps of a core vout = DARK + RT*u*(1 + a2*u/20 uA), u = itotal - I(32), with its node at NODE, and of
-    a DAC of ILSB a code whose current grows 1 % per 10 mV of its output."""
-    total = np.linspace(0, top, 61)
-    i32 = 32 * ilsb
-    u = total - i32
-    core = {"itotal": total, "v(vout)": DARK + rt * u * (1 + a2 * u / 20e-6), "node": np.full(total.size, NODE),
-            "vr": np.full(total.size, 0.1455)}
-    level = np.linspace(0.1, 0.4, 31)
-    grow = 1 + (level - NODE)
-    dac = {"0": (level, 1e-12 * grow), "32": (level, i32 * grow), "63": (level, 63 * ilsb * grow),
-           "half": (level, IHALF * grow)}
-    return core, dac
+def blocks(rt=RT, ilsb=ILSB, a2=-0.02, top=None, dac_slope=1e-3):
+    """A sweep of the core with its DAC at code 32, vout = DARK + RT*i*(1 + a2*i/20 uA), from code 0's dark
+    (i = -32 ILSB) to `top` (default: 1 uA beyond full scale above code 63's half cell). The DAC sinks
+    32 ILSB in the dark and dac_slope more per uA of light, as its output conductance would."""
+    top = 21e-6 + 32 * ilsb if top is None else top
+    light = np.linspace(-32 * ilsb, top, 121)
+    return {"iph": light, "v(vout)": DARK + rt * light * (1 + a2 * light / 20e-6),
+            "idac": 32 * ilsb * (1 + dac_slope * light / 1e-6), "node": np.full(light.size, NODE),
+            "vr": np.full(light.size, 0.1455)}
 
 
 def test_static_fit_known_answers():
-    static, quality = bench.static_fit(*blocks(), "tt_1p20V_27C")
+    static, quality = bench.static_fit(blocks(), "tt_1p20V_27C")
     assert static.dark_level_v == pytest.approx(DARK, abs=1e-9)
     assert static.transresistance_ohm == pytest.approx(RT, rel=1e-6)
     assert static.nonlinearity[0] == pytest.approx(-0.02, abs=1e-6)
-    assert static.dac_lsb_a == pytest.approx(ILSB, rel=1e-6)
-    assert static.dac_bow_a == pytest.approx(0, abs=1e-15)
-    assert static.dac_half_a == pytest.approx(IHALF, rel=1e-4)
+    assert static.dac_lsb_a == pytest.approx(ILSB, rel=1e-9)
+    assert static.dac_bow_a == 0.0
+    assert static.dac_half_a == pytest.approx(ILSB / 2, rel=1e-9)
     assert static.vref_v == 0.1455
     assert quality["node_v"] == pytest.approx(NODE)
+    assert quality["dac_code32_a"] == pytest.approx(32 * ILSB, rel=1e-9)
     assert math.isnan(static.pole_hz)
 
 
 def test_static_fit_follows_the_blocks():
-    static, _ = bench.static_fit(*blocks(rt=24e3, ilsb=2 * ILSB, top=40e-6), "tt_1p20V_27C")
+    static, _ = bench.static_fit(blocks(rt=24e3, ilsb=2 * ILSB), "tt_1p20V_27C")
     assert static.transresistance_ohm == pytest.approx(24e3, rel=1e-6)
-    assert static.dac_lsb_a == pytest.approx(2 * ILSB, rel=1e-6)
+    assert static.dac_lsb_a == pytest.approx(2 * ILSB, rel=1e-9)
+
+
+def test_light_order_does_not_matter():
+    core = {name: values[::-1] for name, values in blocks().items()}
+    static, _ = bench.static_fit(core, "tt_1p20V_27C")
+    assert static.transresistance_ohm == pytest.approx(RT, rel=1e-6)
+    assert static.dac_lsb_a == pytest.approx(ILSB, rel=1e-9)
 
 
 def test_falling_core_is_refused():
     with pytest.raises(bench.BenchError, match="does not rise"):
-        bench.static_fit(*blocks(rt=-12e3), "tt_1p20V_27C")
+        bench.static_fit(blocks(rt=-12e3), "tt_1p20V_27C")
 
 
-def test_dac_in_the_wrong_order_is_refused():
-    core, dac = blocks()
-    dac["0"], dac["63"] = dac["63"], dac["0"]
-    with pytest.raises(bench.BenchError, match="DAC current does not rise"):
-        bench.static_fit(core, dac, "tt_1p20V_27C")
+@pytest.mark.parametrize("sign", [0.0, -1.0])
+def test_dac_without_current_is_refused(sign):
+    core = blocks()
+    core["idac"] = sign * core["idac"]
+    with pytest.raises(bench.BenchError, match="DAC sinks"):
+        bench.static_fit(core, "tt_1p20V_27C")
 
 
 def test_short_core_sweep_is_refused():
     with pytest.raises(bench.BenchError, match="does not cover"):
-        bench.static_fit(*blocks(top=20e-6), "tt_1p20V_27C")
+        bench.static_fit(blocks(top=20e-6), "tt_1p20V_27C")
 
 
-def test_node_outside_the_dac_sweep_is_refused():
-    core, dac = blocks()
-    core["node"] = np.full(core["itotal"].size, 0.5)
-    with pytest.raises(bench.BenchError, match="outside the DAC's sweep"):
-        bench.static_fit(core, dac, "tt_1p20V_27C")
+def test_sweep_that_starts_above_code_0_is_refused():
+    core = {name: values[10:] for name, values in blocks().items()}
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.static_fit(core, "tt_1p20V_27C")
+
+
+def test_sweep_without_the_dark_is_refused():
+    core = {name: values[-40:] for name, values in blocks().items()}
+    with pytest.raises(bench.BenchError, match="does not hold the dark"):
+        bench.static_fit(core, "tt_1p20V_27C")
+
+
+# DYNAMICS ON THE CORE ALONE
+
+def test_dynamics_fit_known_answers(tmp_path):
+    static, _ = bench.static_fit(blocks(), "tt_1p20V_27C")
+    freq = np.logspace(3, math.log10(3e6), 70)
+    s = 2j * math.pi * freq
+    zt = RT / ((1 + s / (2 * math.pi * 500e3)) * (1 + s / (2 * math.pi * 1.5e6 * 0.55) + (s / (2 * math.pi * 1.5e6)) ** 2))
+    fitted, quality = bench.dynamics_fit(static, {"frequency": freq + 0j, "zt": zt})
+    assert (fitted.pole_hz, fitted.pair_hz, fitted.pair_q) == pytest.approx((500e3, 1.5e6, 0.55), rel=1e-4)
+    assert fitted.transresistance_ohm == static.transresistance_ohm
+    assert quality["core_rt_10u_ohm"] == pytest.approx(RT, rel=1e-3)
+
+
+def test_dynamics_fit_refuses_a_transfer_it_cannot_follow():
+    static, _ = bench.static_fit(blocks(), "tt_1p20V_27C")
+    freq = np.logspace(3, math.log10(3e6), 70)
+    s = 2j * math.pi * freq
+    zt = RT * (1 + s / (2 * math.pi * 200e3)) / (1 + s / (2 * math.pi * 20e3)) ** 3
+    with pytest.raises(bench.BenchError, match="pole fit misses"):
+        bench.dynamics_fit(static, {"frequency": freq + 0j, "zt": zt})
+
+
+def test_core_input_carries_code_32(tmp_path):
+    bench.write_core_input(tmp_path / "core_input.spice", 4e-6)
+    assert (tmp_path / "core_input.spice").read_text() == "vctl ctl 0 dc 14 ac 1\n"
 
 
 # STEP RECORD
@@ -128,7 +165,7 @@ def test_missing_raw_file(tmp_path):
         spice.read(tmp_path / "model_dc.raw", ["iph"])
 
 
-@pytest.mark.parametrize("deck", ["model_blocks.spice", "model_top.spice"])
+@pytest.mark.parametrize("deck", ["model_blocks.spice", "model_core.spice", "model_top.spice"])
 def test_flatten_inlines_the_project_includes(deck):
     lines = spice.flatten(ROOT / "bench" / deck)
     assert lines[0].startswith("model_")
@@ -140,6 +177,17 @@ def test_top_deck_reads_the_record():
     lines = spice.flatten(ROOT / "bench" / "model_top.spice")
     assert ".include record.spice" in lines
     assert any(line.startswith(".subckt tr_top") for line in lines)
+
+
+def test_block_decks_hold_no_tr_top():
+    for deck in ("model_blocks.spice", "model_core.spice"):
+        lines = spice.flatten(ROOT / "bench" / deck)
+        assert not any("tr_top" in line for line in lines)
+    core = spice.flatten(ROOT / "bench" / "model_core.spice")
+    assert ".include core_input.spice" in core
+    assert not any(line.startswith("xdac") for line in core)
+    blocks = spice.flatten(ROOT / "bench" / "model_blocks.spice")
+    assert "xdac vddp 0 idac 0 0 0 0 0 vddp 0 ibdac tr_trimdac" in blocks
 
 
 def test_bench_outside_signoff_fails():

@@ -102,16 +102,24 @@ def gain_error(transistors, behavioural, code=31):
     return bench.gain_error_pct(result["gain_transistors_ohm"], result["gain_model_ohm"])
 
 
+def tracking(transistors, behavioural, code=31):
+    tran, segment, time, current = fake_transient(transistors, code, 1)
+    return bench.compare(tran, behavioural, segment, time, current)["track_err_pct"]
+
+
 def test_same_model_agrees():
     model = FrontEnd(BASE)
     tran, segment, time, current = fake_transient(model, 31, 1)
     result = bench.compare(tran, model, segment, time, current)
-    assert bench.gain_error_pct(result["gain_transistors_ohm"], result["gain_model_ohm"]) < 0.05
+    assert bench.gain_error_pct(result["gain_transistors_ohm"], result["gain_model_ohm"]) < 1e-4
     assert result["track_err_pct"] < 0.05
     assert result["dark_transistors_v"] == pytest.approx(result["dark_model_v"], abs=1e-6)
-    assert np.allclose(result["settled_transistors_v"], result["settled_model_v"], atol=1e-5)
-    # the gain over the record, settling included, sits below the static slope
-    assert 0.8 * model.gain() < result["gain_transistors_ohm"] < model.gain()
+    assert np.allclose(result["settled_transistors_v"], result["settled_model_v"], atol=1e-6)
+    # the gain is the best-fit slope of the static transfer at the dark and the eight levels, settling left out
+    light = np.array((0.0, *bench.LEVELS))
+    want = np.polyfit(light, model.transfer(light, 31, 1), 1)[0]
+    assert result["gain_model_ohm"] == pytest.approx(want, rel=1e-9)
+    assert result["gain_transistors_ohm"] == pytest.approx(want, rel=1e-5)
 
 
 @pytest.mark.parametrize("transistor_rt, model_rt, want", [
@@ -125,18 +133,36 @@ def test_gain_errors_are_caught(transistor_rt, model_rt, want):
     linear = dict(nonlinearity=(0.0,), pole_hz=5e6, pair_hz=20e6)
     error = gain_error(front_end(transresistance_ohm=transistor_rt, **linear),
                        front_end(transresistance_ohm=model_rt, **linear))
-    assert error == pytest.approx(want, abs=0.05)
+    assert error == pytest.approx(want, abs=1e-3)
 
 
-def test_slow_dynamics_are_caught():
+def test_scaled_transresistance_moves_the_gain_and_not_the_tracking():
+    # the planted fault of the model bench: the model's RT 1.04 times the transistors'
+    scaled = front_end(transresistance_ohm=1.04 * BASE.transresistance_ohm)
+    assert gain_error(FrontEnd(BASE), scaled) == pytest.approx(4.0, abs=1e-3)
+    assert tracking(FrontEnd(BASE), scaled) < 0.05
+
+
+def test_slow_dynamics_move_the_tracking_and_not_the_gain():
     # the fast steps see a model whose poles sit at half the transistors' frequencies
     slow = front_end(pole_hz=BASE.pole_hz / 2, pair_hz=BASE.pair_hz / 2)
-    assert gain_error(FrontEnd(BASE), slow) > 1.0
-    assert gain_error(FrontEnd(BASE), FrontEnd(BASE)) < 0.05
+    assert tracking(FrontEnd(BASE), slow) > 3.0
+    assert gain_error(FrontEnd(BASE), slow) < 1e-4
+
+
+@pytest.mark.parametrize("transistor_pole, model_pole", [(200e3, 400e3), (400e3, 200e3)])
+def test_tracking_of_one_pole_against_another(transistor_pole, model_pole):
+    # linear, one real pole each: after a step the normalised responses differ by exp(-t/2T) - exp(-t/T), T the
+    # faster one's time constant, whose rms over a hold H much longer than T is sqrt(T/(6H)) whichever side lags
+    single = dict(nonlinearity=(0.0,), pair_hz=1e12)
+    faster = 1 / (2 * math.pi * max(transistor_pole, model_pole))
+    want = 100 * math.sqrt(faster / (6 * bench.HOLD))
+    got = tracking(front_end(pole_hz=transistor_pole, **single), front_end(pole_hz=model_pole, **single))
+    assert got == pytest.approx(want, rel=0.01)
 
 
 def test_wrong_dac_current_is_caught_at_the_ends_of_the_range():
-    # an ILSB twice the transistors' moves code 3's dark level by 29 LSB; the strongly bent core shows it as gain
+    # an ILSB twice the transistors' moves code 3's window by 29 LSB; the strongly bent core shows it as gain
     bent = dict(nonlinearity=(-0.3,))
     assert gain_error(front_end(**bent), front_end(dac_lsb_a=2 * BASE.dac_lsb_a, **bent), code=3) > 3.0
 
@@ -144,10 +170,27 @@ def test_wrong_dac_current_is_caught_at_the_ends_of_the_range():
 def test_segment_not_settled_is_refused():
     model = FrontEnd(BASE)
     tran, segment, time, current = fake_transient(model, 31, 1)
-    before = (tran["time"] > segment.steps - 2e-6) & (tran["time"] <= segment.steps)
+    read = segment.steps - bench.GRID
+    before = (tran["time"] > read - 2e-6) & (tran["time"] <= read)
     tran["v(vout)"][before] += np.linspace(0, 0.2e-3, before.sum())
-    with pytest.raises(bench.BenchError, match="still moves 0.2 mV"):
+    with pytest.raises(bench.BenchError, match="at code 31 still moves 0.2 mV in the 2 us before the first edge"):
         bench.compare(tran, model, segment, time, current)
+
+
+def test_level_not_settled_is_refused():
+    model = FrontEnd(BASE)
+    tran, segment, time, current = fake_transient(model, 31, 1)
+    read = segment.steps + 3 * bench.HOLD - bench.GRID
+    tail = (tran["time"] > read - 2e-6) & (tran["time"] <= read)
+    tran["v(vout)"][tail] -= np.linspace(0, 0.1e-3, tail.sum())
+    with pytest.raises(bench.BenchError, match="still moves 0.1 mV in the 2 us before the end of level 3 \\(12 uA\\)"):
+        bench.compare(tran, model, segment, time, current)
+
+
+def test_steps_too_small_to_normalise_are_refused():
+    tran, segment, time, current = fake_transient(front_end(transresistance_ohm=100.0), 31, 1)
+    with pytest.raises(bench.BenchError, match="a step of the transistors at code 31 is only"):
+        bench.compare(tran, FrontEnd(BASE), segment, time, current)
 
 
 def test_other_photocurrent_is_refused():
