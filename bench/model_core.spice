@@ -16,7 +16,7 @@ xref ibdac ibdac 0 0 sg13_lv_nmos w=64u l=32u ng=16
 
 * OUTPUT LOADS
 * The comparator's input network (39 kohm to 6 pF) forms the output's pole pair with the follower: without it the
-* real pole fitted 0.90 MHz against 0.51 MHz at tt. Its strobe is held high as in the fixture, so the latch has
+* real pole fitted 0.90 MHz against 0.52 MHz at tt. Its strobe is held high as in the fixture, so the latch has
 * decided at the operating point.
 xcadc vout 0 cap_cmim w=36u l=36u
 xcmp vddp 0 vout vrefp vddp cmpp cmpn tr_comp

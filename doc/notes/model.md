@@ -4,15 +4,17 @@ The model (`model/`) stands for the transresistor, its trim DAC and its search i
 for the transistors. It holds the static transfer with its nonlinearity, the DAC's current against code, the
 dynamics with the 10 pF photodiode, the input-referred noise, the supply coupling against frequency and the
 power-up search. Every parameter is fitted per corner by the command bench `model` (`model/bench.py`). The static
-part comes from the blocks apart, the small-signal part from the whole circuit, and the model's gain is then
-compared with the whole circuit's transistors at codes and photocurrents the fits never saw. The bench writes the
-parameters as `params.json` in its run folder, which is a record of the run and is read back by nothing in CI.
+part comes from the core with its DAC at code 32, the dynamics from the core alone, and the noise and supply
+coupling from the whole circuit. The model is then compared with the whole circuit's transistors at codes 3 and
+60 and at the searched code, states that the static fit never saw. The bench writes the parameters as
+`params.json` in its run folder, which is a record of the run and is read back by nothing in CI.
 
 ## Equations
 
 With the photocurrent i and the DAC's current I(n, h) at code n with the half cell h:
 
-- DAC: I(n, h) − I(32, 0) = (ILSB + b)·(n − 32) + b·(n − 32)² + h·I_half, so I(63) − I(0) = 63·ILSB
+- DAC: I(n, h) − I(32, 0) = (ILSB + b)·(n − 32) + b·(n − 32)² + h·I_half, so I(63) − I(0) = 63·ILSB. The
+  bench sees code 32 alone, so it sets ILSB = I(32)/32, b = 0 and I_half = ILSB/2, the DAC's unit ratios.
 - static transfer: vout = V_D + R_T·u·(1 + a2·x + a3·x² + … + a7·x⁶), with u = i + I(n, h) − I(32, 0) and
   x = u/I_FS. The DAC's current adds to the photocurrent at the core's input, so every code reads its own
   window of one curve.
@@ -28,47 +30,54 @@ With the photocurrent i and the DAC's current I(n, h) at code n with the half ce
 
 ## Fitted parameters
 
-Two decks run per corner. `bench/model_blocks.spice` holds `tr_bias` feeding `tr_core` and `tr_trimdac`, which are
-not joined. The core's input takes an ideal current (the photodiode's source) in place of the DAC, swept from 0 to
-30 uA in 0.5 uA steps, so one sweep covers every code and the whole input range. The DAC's output is held by a
-voltage source swept from 0.1 to 0.4 V at codes 0, 32 and 63 and with the half cell alone. Its output conductance
-is about 1.2 uS at code 32, so each current is read at the node level that the core holds at its code-32 dark
-point (0.256 V at tt). `bench/model_top.spice` holds `tr_top` in the sign-off fixture (photodiode, 2 pF
-`cap_cmim` load, VDD through 10 ohm, vref through the bench reference, code bits through the kit buffers) and
-runs the small-signal analyses at 10 uA and code 32, then the step record below.
+Three decks run per corner, in this order.
+
+| deck | circuit | analyses |
+|---|---|---|
+| `bench/model_blocks.spice` | `tr_bias` feeding `tr_core` and `tr_trimdac`, the DAC's output on the core's input through an ammeter, d5 on the rail and the other bits and the half cell on ground (code 32), photodiode, 2 pF `cap_cmim` on vout | operating point in the dark, then the light swept from −I(32) to 21 uA + I(32) in 0.25 uA steps |
+| `bench/model_core.spice` | `tr_bias` feeding `tr_core` alone, photodiode, 2 pF on vout and `tr_comp` with its strobe held high, the DAC's sixteen reference diodes on the bias | `.ac` of vout against the light, 1 kHz to 3 MHz, at 10 uA plus I(32) |
+| `bench/model_top.spice` | `tr_top` in the sign-off fixture (VDD through 10 ohm, vref through the bench reference, code bits through the kit buffers) | `.ac` of vout against the light and against vdd, and `.noise`, at 10 uA and code 32; then the step record below |
+
+In the static sweep the light stands in for every other code: (n − 32)·ILSB of light moves the core's input as
+code n would, so one sweep from code 0 in the dark (light −I(32)) to 20 uA above code 63 covers every window.
+The core alone has no DAC to sink I(32), so its light carries that current as well, read by the ammeter of the
+first deck. The comparator stays on vout there because its input network (39 kohm to 6 pF on each gate) forms the
+output's pole pair with the follower. The noise and supply coupling stay on `tr_top`, where the DAC's own noise
+and supply paths reach the input. Nothing in the comparison below uses them.
 
 | parameter (`params.json`) | symbol | fitted from | tt_1p20V_27C |
 |---|---|---|---|
 | `full_scale_a` | I_FS | fixed | 20 uA |
-| `dark_level_v` | V_D | core sweep, degree-7 fit in u | 145.71 mV |
-| `transresistance_ohm` | R_T | the same fit, its linear term | 12.263 kohm |
-| `nonlinearity` | a2 … a7 | the same fit, higher terms over the linear one | −0.154, 0.506, −0.947, 0.966, −0.487, 0.097 |
-| `dac_lsb_a` | ILSB | DAC at codes 0 and 63 | 124.56 nA |
-| `dac_bow_a` | b | DAC at codes 0, 32 and 63 | −0.11 pA |
-| `dac_half_a` | I_half | DAC with the half cell alone, less code 0 | 61.42 nA |
+| `dark_level_v` | V_D | code-32 sweep, degree-7 fit in u | 145.71 mV |
+| `transresistance_ohm` | R_T | the same fit, its linear term | 12.260 kohm |
+| `nonlinearity` | a2 … a7 | the same fit, higher terms over the linear one | −0.154, 0.509, −0.956, 0.979, −0.497, 0.100 |
+| `dac_lsb_a` | ILSB | the ammeter in the dark at code 32, over 32 | 124.56 nA |
+| `dac_bow_a` | b | not fitted | 0 |
+| `dac_half_a` | I_half | ILSB/2 | 62.28 nA |
 | `vref_v` | vref | the bench reference | 145.5 mV |
-| `pole_hz` | ω1/2π | `.ac` of `tr_top`, vout/iin at 10 uA, fitted to 1 MHz | 537 kHz |
-| `pair_hz`, `pair_q` | ω0/2π, Q | the same fit | 1.562 MHz, 0.533 |
-| `noise_white_a_rthz` | in_w | `.noise` of `tr_top` at 10 uA, 100 Hz to 100 kHz, fitted on log in² | 8.41 pA/rtHz |
-| `noise_corner_hz` | f_c | the same fit | 1345 Hz |
-| `supply_numerator`, `supply_denominator` | N, D | `.ac` of `tr_top`, vout/vdd at 10 uA, 1 kHz to 1 MHz, Sanathanan–Koerner fit | −34.0 dB at 1 kHz |
+| `pole_hz` | ω1/2π | `.ac` of the core alone, fitted to 1 MHz | 518 kHz |
+| `pair_hz`, `pair_q` | ω0/2π, Q | the same fit | 1.518 MHz, 0.517 |
+| `noise_white_a_rthz` | in_w | `.noise` of `tr_top` at 10 uA, 100 Hz to 100 kHz, fitted on log in² | 8.40 pA/rtHz |
+| `noise_corner_hz` | f_c | the same fit | 1346 Hz |
+| `supply_numerator`, `supply_denominator` | N, D | `.ac` of `tr_top`, vout/vdd at 10 uA, 1 kHz to 1 MHz, Sanathanan–Koerner fit | 33.9 dB of rejection at 1 kHz |
 | `supply_reference_hz`, `supply_max_hz` | | fixed; top of the sweep | 1 MHz, 1 MHz |
 | `comparator_offset_sigma_v` | σ_c | not simulated here: the sigma budget of the `comp_offset` row | 1.7 mV |
 
-The comparator offset sigma is the one parameter not fitted at the corner, because the bench's header holds no
-mismatch models. `compos` measures the sigma in CI against that budget.
+The tt column comes from the run of 622fc49 in Results, with all four blocks extracted. The comparator offset
+sigma is the one parameter not fitted at the corner, because the bench's header holds no mismatch models.
+`compos` measures the sigma in CI against that budget.
 
 The bench exits non-zero when ngspice reports an error, falls back to a transient operating point or leaves a
-raw file missing, and when a fit is not sane: the core's vout must rise at every step and its fit leave at most
-0.05 % of the span, the sweep must cover I(0) to I(63) + I_half + 20 uA, the DAC's current must rise with the
-code, the pole fit must meet the `.ac` within 5 % up to 1 MHz, the noise fit must stay within 1.5 dB and the
-supply fit within 10 % (with no pole in the right half-plane). A segment of the step record whose dark level
-still moves by more than 0.05 mV in the 2 us before its first edge also fails the bench.
+raw file missing, and when a fit is not sane. The core's vout must rise at every step of the light, the sweep
+must hold the dark and reach from −32·ILSB to 31.5·ILSB + 20 uA, the DAC must sink current at code 32 and the
+transfer fit must leave at most 0.05 % of the span. The pole fit must meet the core's `.ac` within 5 % up to
+1 MHz, the noise fit must stay within 1.5 dB and the supply fit within 10 % (with no pole in the right
+half-plane). In the step record, a level that still moves by more than 0.05 mV in the 2 us before it is read,
+or a step of less than 10 mV on either side, also fails the bench.
 
-## Gain against the transistors
+## Against the transistors
 
-The static fit never sees `tr_top`, and the small-signal fit sees it only at code 32 and 10 uA. The comparison
-runs on `tr_top`'s transient, which starts at 10 uA, goes dark at 1 us and then runs three segments:
+The transient of `tr_top` starts at 10 uA, goes dark at 1 us and then runs three segments.
 
 | segment | code | half cell | why |
 |---|---|---|---|
@@ -77,72 +86,85 @@ runs on `tr_top`'s transient, which starts at 10 uA, goes dark at 1 us and then 
 | `cal` | the model's search result at the corner | on | where the product runs |
 
 Each segment sets its code in the dark through the kit buffers and waits 12 us for the DAC's line. The light
-then steps through 6, 20, 12, 2, 16, 9, 18 and 0 uA, each held 10 us, with 50 ns edges. Every edge is fast
-against the 0.4 to 0.5 MHz bandwidth, so the record holds the settling of steps up and down of 4 to 18 uA as
-well as the settled levels. The transient runs with a 50 ns largest step (20 ns moved the tt figure by 0.007).
+then steps through 6, 20, 12, 2, 16, 9, 18 and 0 uA, each held 10 us, with 50 ns edges. The transient runs
+with a 50 ns largest step.
 
-Model and transistors are compared on an even 10 ns grid from 1 us before a segment's first edge to its end.
-The model starts from its steady state in the dark at the segment's code. For each side, G is the least-squares
-slope of vout against the photocurrent over the segment, settling included, and
+The settled levels are vout 10 ns before each edge and at the segment's end: the dark and the eight lights. The
+model's settled levels are its static transfer at the same light, code and half cell. Two figures compare them.
 
-gain_err_pct = max over the three segments of |G_model − G_transistors| / |G_transistors| · 100.
+- `gain_err_pct` (the locked row `model_gain`, at most 3 %) is the worst over the three segments of
+  |G_model − G_transistors| / |G_transistors| · 100, where each G is the best-fit slope of the nine settled
+  levels against the light. No edge enters it, so it judges the static fit at codes it was not fitted on.
+- `track_err_pct` (the own row `model_track`, at most 3 %) compares the edges. Over each hold, each side's vout
+  is normalised to its own step, n = (v − S_before)/(S_after − S_before), and the figure is the worst over the
+  segments of the rms of n_model − n_transistors over the 80 us of steps, in %. The model starts from its
+  steady state in the dark 1 us before the first edge. A static error scales both ends of every step alike and
+  leaves n as it is, so this row judges the dynamics alone.
 
-The bench prints beside it each segment's error (`gain_err_code3_pct`, `gain_err_code60_pct`,
-`gain_err_cal_pct`), the worst difference of vout at the end of each 10 us level (`settled_err_mv`) and of the
-dark level before the steps (`dark_err_mv`), the worst rms difference in % of the segment's swing
-(`track_err_pct`), the searched code (`cal_code`) and the difference between the `.ac` gain of `tr_top` at 1 kHz
-and the model's slope at 10 uA (`rt_10u_err_pct`).
+We hold the tracking to the 3 % that the specification grants the gain, as a share of each step. The model
+keeps the poles of 10 uA and code 32 at every current, and the transistors settle more slowly after large
+steps, so the row reads most at code 60 (2.23 % at ss). The bench also prints each segment's figures
+(`gain_err_code3_pct`, `track_err_cal_pct` and so on), the worst settled difference (`settled_err_mv`) and that
+of the dark levels (`dark_err_mv`), the searched code (`cal_code`), the difference between the `.ac` gain of
+`tr_top` at 1 kHz and the model's slope at 10 uA (`rt_10u_err_pct`), and the bandwidth of `tr_top`'s `.ac`
+(`bw_top_khz`) beside the model's (`bw_khz`).
 
 ## Results
 
 `signoff sim signoff/transresistor.toml model --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_85C -j 2`, the models
-configuration's view: `tr_core` and `tr_trimdac` (16 reference diodes fed 1.96 uA) from their extracted layouts,
-`tr_bias`, `tr_comp` and the kit buffer from their schematics. The same command with `--schematic` gave the
-schematic row. The earlier bench fitted the transfer to a dc sweep of `tr_top` at code 32 and compared it on a
-slow record of the same circuit (core and the four-diode DAC extracted), so its figure was the residual of its
-own fit.
+configuration's view: `tr_core`, `tr_trimdac`, `tr_bias` and `tr_comp` from their extracted layouts, the kit
+buffer from its schematic. Before is the former bench at 1000eb6 (gain as the slope over each segment's whole
+record, poles fitted on `tr_top`, DAC from its own sweeps at codes 0, 32 and 63). After is 622fc49.
 
 | figure | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_85C |
 |---|---|---|---|
-| `gain_err_pct` (model_gain, at most 3) | 1.065 | 1.478 | 0.847 |
-| `gain_err_pct`, all schematics | 1.010 | 1.435 | 0.824 |
-| `gain_err_pct`, earlier bench | 0.0066 | 0.0080 | 0.0078 |
-| `gain_err_code3_pct` | 0.713 | 1.038 | 0.542 |
-| `gain_err_code60_pct` | 1.065 | 1.478 | 0.847 |
-| `gain_err_cal_pct` | 0.790 | 1.273 | 0.522 |
+| `gain_err_pct`, before (slope over the record, edges included) | 1.067 | 1.483 | 0.847 |
+| `gain_err_pct`, after (settled levels) | 0.0052 | 0.0114 | 0.0208 |
+| `gain_err_code3_pct`, `_code60_pct`, `_cal_pct`, after | 0.0045, 0.0052, 0.0002 | 0.0114, 0.0012, 0.0007 | 0.0054, 0.0208, 0.0072 |
+| `track_err_pct`, before (rms of vout in % of the segment's swing) | 1.17 | 1.46 | 1.00 |
+| `track_err_pct`, after (normalised steps) | 1.88 | 2.23 | 1.61 |
+| `track_err_code3_pct`, `_code60_pct`, `_cal_pct`, after | 1.18, 1.88, 1.32 | 1.49, 2.23, 1.90 | 0.98, 1.61, 0.90 |
+| `settled_err_mv`, before and after | 0.026, 0.027 | 0.046, 0.032 | 0.087, 0.067 |
+| `dark_err_mv`, after | 0.014 | 0.021 | 0.065 |
 | `cal_code` | 31 | 43 | 14 |
-| `settled_err_mv` | 0.026 | 0.046 | 0.090 |
-| `dark_err_mv` | 0.026 | 0.023 | 0.090 |
-| `track_err_pct` | 1.17 | 1.46 | 1.00 |
-| `rt_10u_err_pct` | 0.046 | 0.116 | 0.018 |
-| `gain_kohm` (best-fit slope, 0 to 20 uA, code 32) | 11.992 | 12.319 | 12.777 |
-| `rt_dark_kohm` | 12.263 | 12.924 | 12.727 |
-| `dark_mv` | 145.71 | 130.43 | 179.16 |
-| `lsb_mv` | 1.562 | 1.396 | 1.938 |
-| `ilsb_na` | 124.56 | 105.84 | 149.20 |
-| `lin_pct_fs` | 0.294 | 0.340 | 0.423 |
-| `in_white_pa_rthz` | 8.41 | 8.77 | 8.30 |
-| `in_1k_pa_rthz` | 12.87 | 13.14 | 12.92 |
-| `flicker_corner_hz` | 1344 | 1243 | 1421 |
-| `bw_khz` at 10 uA | 441.9 | 382.8 | 476.6 |
-| `psrr_1k_db` | 34.01 | 32.90 | 34.32 |
-| `psrr_100k_db` | 35.67 | 35.04 | 36.03 |
+| real pole, pair, Q, before (`tr_top`) | 512 kHz, 1.513 MHz, 0.523 | 403 kHz, 1.555 MHz, 0.595 | 816 kHz, 1.069 MHz, 0.482 |
+| real pole, pair, Q, after (core alone) | 518 kHz, 1.518 MHz, 0.517 | 404 kHz, 1.564 MHz, 0.593 | 814 kHz, 1.078 MHz, 0.481 |
+| `bw_khz` (model) and `bw_top_khz` (`tr_top`), after | 443.2, 442.0 | 382.5, 382.7 | 475.9, 480.1 |
+| `rt_10u_err_pct`, before and after | 0.046, 0.042 | 0.116, 0.056 | 0.019, 0.035 |
+| `rt_dark_kohm`, after | 12.260 | 12.911 | 12.724 |
+| `dark_mv`, `lsb_mv`, `ilsb_na`, after | 145.71, 1.562, 124.56 | 130.44, 1.396, 105.84 | 179.16, 1.938, 149.21 |
+| `lin_pct_fs`, after | 0.295 | 0.336 | 0.424 |
+| `in_white_pa_rthz`, `in_1k_pa_rthz`, after | 8.41, 12.87 | 8.77, 13.14 | 8.30, 12.92 |
+| `psrr_1k_db`, `psrr_100k_db`, after | 33.88, 35.49 | 32.80, 34.84 | 34.22, 35.78 |
 
-The three corners took 92 CPU seconds together on the schematics (one thread a run, two runs at once) and 122
-seconds with the extraction of both blocks, ss being the longest. The tt column of the parameter table above
-comes from the schematic run.
+The settled levels agree within 0.07 mV of about 240 mV at every code and corner, so the gain of a static fit at
+code 32 holds at the ends of the trim range within 0.021 %. The normalised tracking on the former fit's poles,
+worked out from the former runs' records by a scratch script, was 1.82, 2.21 and 1.58 %. The poles fitted on
+the core alone therefore follow the whole circuit's steps as closely as those fitted on it. The three corners
+took 156 CPU seconds (103 s with two runs at once). At tt the blocks deck takes 2.9 s and the core deck 1.2 s,
+and the rest is `tr_top`.
 
-The settled levels agree within 0.09 mV at every code and corner, so the blocks' DC composition holds at the ends
-of the trim range. The gain error is the dynamics: the transistors settle more slowly than the model after large
-steps, most after the step from 18 uA to the dark (up to 24 mV behind at tt and 32 mV at ss on the schematics,
-within the first microsecond) and at code 60, where the core carries the most current. The errors at code 60 are
-the largest at every corner. The blocks deck takes about 4 s of the tt run, and lengthening the transient from
-112 to 276 us added 7 s.
+Each row can fail on its own cause. We ran the same command in scratch copies of 622fc49 outside the repository:
 
-The tests (`tests/test_model_frontend.py`, `tests/test_model_bench.py`) show the comparison catching a gain off
-by a factor of two or of the wrong sign, poles at half their frequency, and a DAC of twice the LSB at code 3.
-They also check the static fit's known answers on synthetic blocks and that a falling core, a DAC that does not
-rise with the code, a short sweep or an unsettled segment fail the bench.
+| copy | `gain_err_pct` (at most 3) | `track_err_pct` (at most 3) |
+|---|---|---|
+| `tests/faults/model_rt_scale.patch` (the model's R_T times 1.04), three corners | 4.005, 4.001, 4.022 (missed) | 1.88, 2.23, 1.61 (met) |
+| the core deck without the comparator on vout, tt | 0.0052 (met) | 5.28 (missed) |
+
+Under the R_T fault the searched code moves from 43 to 42 at ss and from 14 to 15 at ff. The fault is the
+`[[fault]]` entry `model_rt_scale`, which signoff reruns at every corner (138 CPU s in the scratch run).
+
+The tests (`tests/test_model_frontend.py`, `tests/test_model_bench.py`) show the gain figure catching a model off
+by a factor of two, of the wrong sign or by 3 % either way, and a DAC of twice the LSB at code 3. They show an
+R_T 1.04 times too large failing the gain and leaving the tracking at zero, poles at half their frequency failing
+the tracking and leaving the gain at zero, and the tracking of two single poles an octave apart at its analytic
+value in both orders. They also check the static fit's known answers on a synthetic code-32 sweep, the pole fit's
+known answers, and that a falling core, a DAC without current, a sweep short at either end or without the dark,
+an unsettled dark or level and a step too small to normalise fail the bench.
+
+`python -m model.ppg` on the tt `params.json` of the run of 622fc49 (not the whole `make ppg`, and not at ss or
+ff) ran through and moved its figures by at most 0.001 % FS in linearity, 0.01 nA rms in the folded noise and
+0.01 mV in the worst calibrated offset against those of c8d2bee in `doc/notes/ppg-records.md`.
 
 ## Curves for plots
 
@@ -153,32 +175,42 @@ are `make ppg` (`doc/notes/ppg-records.md`).
 
 ## Limits of the model
 
-- The dynamics and noise are fitted at 10 uA and code 32. The transistors' bandwidth moves with the current
-  through the core and their settling after large steps is slower than the model's (see Results), and the model
-  keeps the 10 uA poles at every current and code.
-- The supply coupling below 1 kHz is the fit's DC value (at tt the `.ac` is flat within 0.1 dB from 1 to
-  10 kHz), and above 1 MHz it is held at its 1 MHz value, which was not simulated beyond.
+- The dynamics are fitted at 10 uA and code 32, and the model keeps those poles at every current and code. The
+  transistors' bandwidth moves with the current through the core, and their settling after large steps is
+  slower than the model's, most at code 60.
+- Every code's DAC current is the code-32 current scaled by its share of units. The DAC's output conductance at
+  other node levels, any bow, and the drawn half cell (two units in series, 1.4 % under half a unit at tt, about
+  11 uV at the output) are left to the comparison at the other codes.
+- The noise and supply coupling are fitted at 10 uA and code 32 on `tr_top`. Below 1 kHz the coupling is the
+  fit's DC value (at tt the `.ac` is flat within 0.1 dB from 1 to 10 kHz), and above 1 MHz it is held at its
+  1 MHz value, which was not simulated beyond.
 - The noise is ngspice's small-signal `.noise`, so any noise of the clocked comparator is left out.
-- The DAC's currents are taken at the core's dark node level at code 32. Over 0 to 30 uA the node moves 2 mV
-  (tt), which changes the code-32 current by about 2 nA.
 
 ## Failures met
 
+- **Gain over the whole record.** The former `gain_err_pct` was the best-fit slope of vout against the light
+  over each segment's record, edges included. It read 0.85 to 1.48 % while the settled levels agreed within
+  0.09 mV, so it measured the settling, and a static error of a few percent could hide in the lag or be offset
+  by it. The poles came from the `.ac` of `tr_top`, the deck of the compared transient. The gain is now read on
+  settled levels with the static part fitted at code 32 alone, and the poles are fitted on the core alone and
+  judged by their own row.
+- **Core alone without its output loads.** The first core deck held only the ADC's 2 pF on vout. It fitted a real
+  pole of 900 kHz, a pair of 1.259 MHz and Q 0.597 at tt, a bandwidth of 662 kHz against `tr_top`'s 442 kHz,
+  and `track_err_pct` read 5.28 %. The comparator's 39 kohm to 6 pF on each gate forms the output's pole pair
+  with the follower, so the comparator now loads vout in the core deck as it does in the product.
 - **Cubic transfer.** A cubic fit left 0.056 mV of the tt sweep, 8 % of its 0.71 mV deviation from the line, so
   the model read 0.271 % FS against the transistors' 0.295 %. A degree-6 fit left 0.010 mV over 0 to 20 uA.
 - **Fit over the whole input.** Over the core's 0 to 30 uA, which every code needs, a degree-6 fit left 0.09 mV
-  (tt). The fit is of degree 7 now (0.015 mV).
+  (tt). The fit is of degree 7 now (0.014 mV at tt over the code-32 sweep).
 - **Operating points at ss.** Dark operating points of `tr_top` at codes 0, 63 and 32 each failed gmin stepping
   at ss and took source stepping (8.5, 16.5 and 10 s). The transient of `tr_top` starts at 10 uA, where its
-  operating point converges without source stepping, and sets its codes in the dark afterwards. The blocks deck
-  starts its sweep from the dark without trouble.
+  operating point converges without source stepping, and sets its codes in the dark afterwards. The blocks
+  decks reach their operating points by gmin stepping at every corner.
 - **Slow dark tail at code 63.** With the four-diode DAC, switching cells 0 to 4 left a tail of about 5 us, both
-  on and off (191.51 mV at 9 us after the step against 192.25 mV from an operating point). Each segment now waits
-  12 us after its code change, and a segment whose dark level still moves is refused.
-- **Levels held 3 us.** The first step record held each level 3 us. The slope over the record was then 22 %
-  below the static one, most of it settling, and the model's faster settling put `gain_err_pct` at 3.77 % at tt
-  (code 60, schematics). That figure measured the edges rather than the gain. Each level is now held 10 us, long
-  enough for every step to settle within the hold, and the slope over the record is still 7 % below the static
-  one (tt).
+  on and off (191.51 mV at 9 us after the step against 192.25 mV from an operating point). Each segment waits
+  12 us after its code change, and a level that still moves is refused.
+- **Levels held 3 us.** The first step record held each level 3 us, and the former slope over the record was
+  22 % below the static one. Each level is now held 10 us, long enough for every step to settle within the
+  hold (at most 0.007 mV of drift in the last 2 us in the runs above).
 - **`.save` and `.noise`.** A `.save` of three vectors for the whole deck left `.noise` with "no data saved for
   Noise analysis". The vectors are now saved only for the transient, by a `save` just before it.
