@@ -11,6 +11,14 @@ vctl ctl 0 dc {iin_ua} ac 1
 
 .control
 set num_threads=1
+
+* STATE CHECK
+if state_check = 1
+  set state_nodes = ( iin vout xtop.y xtop.amp xtop.vbp xtop.vbd xtop.ibdac )
+  .include $ROOT/bench/state.spice
+  quit
+end
+
 ac dec 40 100 100meg
 
 * TRANSIMPEDANCE

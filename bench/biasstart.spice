@@ -20,13 +20,20 @@ xbufp cmp cmpp vddp 0 sg13g2_buf_1
 xbufn cmpn_o cmpn vddp 0 sg13g2_buf_1
 
 * SUPPLY
-vsup vramp 0 pwl(0 0 {ramp_us*1u} {vdd})
-vrip vsrc vramp pulse(-10m 10m 0 5n 5n 4.995u 10u)
+vsup vramp 0 pwl(0 {state_check*vdd} {ramp_us*1u} {vdd})
+vrip vsrc vramp pulse({-10m*(1 - state_check)} {10m*(1 - state_check)} 0 5n 5n 4.995u 10u)
 vctl ctl 0 dc 0
 
 .tran 20n {tstop} uic
 .control
 set num_threads=1
+
+* STATE CHECK
+if state_check = 1
+  set state_nodes = ( iin vout y amp vbp vbd ibdac )
+  .include $ROOT/bench/state.spice
+  quit
+end
 
 * The logic holds the strobe low while the bias starts.
 alterparam strobe = 0

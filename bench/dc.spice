@@ -28,6 +28,13 @@ set num_threads=1
 alterparam strobe = 0
 reset
 
+* STATE CHECK
+if state_check = 1
+  set state_nodes = ( iin vout xtop.y xtop.amp xtop.vbp xtop.vbd xtop.ibdac )
+  .include $ROOT/bench/state.spice
+  quit
+end
+
 * TRANSFER
 dc vctl 0 20 0.5
 let iph = v(ctl)*1e-6

@@ -28,5 +28,11 @@ vc5 c5 0 dc {b5*vdd}
 vch ch 0 dc {half*vdd}
 .param strobe = 1
 vck ck 0 dc {strobe*vdd}
+
+* STATE CHECK
+* A run with state_check = 1 compares its operating point with a transient from it (bench/state.spice) and
+* stops there. The rows of the benches' own states set it, once a bench and corner.
+.param state_check = 0
+.csparam state_check = {state_check}
 .include $ROOT/bench/codebuf.spice
 xcb vddp c0 c1 c2 c3 c4 c5 ch ck d0 d1 d2 d3 d4 d5 dh cmp_clk codebuf

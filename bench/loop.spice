@@ -31,6 +31,13 @@ ipn 0 amp dc 0 ac 0
 .control
 set num_threads=1
 
+* STATE CHECK
+if state_check = 1
+  set state_nodes = ( iin vout y amp vbp vbd ibdac )
+  .include $ROOT/bench/state.spice
+  quit
+end
+
 * VOLTAGE AND CURRENT INJECTION
 if probe = 0
   alter vpt acmag=1

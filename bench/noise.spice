@@ -13,6 +13,14 @@ vctl ctl 0 dc {iin_ua} ac 1
 
 .control
 set num_threads=1
+
+* STATE CHECK
+if state_check = 1
+  set state_nodes = ( iin vout xtop.y xtop.amp xtop.vbp xtop.vbd xtop.ibdac )
+  .include $ROOT/bench/state.spice
+  quit
+end
+
 noise v(vout) vctl lin 2 1000 1001
 setplot noise1
 let in_pa_rthz = inoise_spectrum[0]*1e-6*1e12

@@ -10,11 +10,19 @@ xtop vddp 0 iin vout vrefp cmp_clk cmp d0 d1 d2 d3 d4 d5 dh tr_top
 vsup vsrc 0 dc {vdd}
 
 * STEP AT 5 US, 20 NS EDGE
-vctl ctl 0 pwl(0 0 5u 0 5.02u {step_ua})
+vctl ctl 0 pwl(0 0 5u 0 5.02u {step_ua*(1 - state_check)})
 
 .tran 5n 15u
 .control
 set num_threads=1
+
+* STATE CHECK
+if state_check = 1
+  set state_nodes = ( iin vout xtop.y xtop.amp xtop.vbp xtop.vbd xtop.ibdac )
+  .include $ROOT/bench/state.spice
+  quit
+end
+
 run
 
 * OVERSHOOT

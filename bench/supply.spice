@@ -19,6 +19,14 @@ vctl ctl 0 dc {iin_ua}
 
 .control
 set num_threads=1
+
+* STATE CHECK
+if state_check = 1
+  set state_nodes = ( iin vout xtop.y xtop.amp xtop.vbp xtop.vbd xtop.ibdac )
+  .include $ROOT/bench/state.spice
+  quit
+end
+
 * Four strobes before the window, as the search leaves the comparator: a latch never clocked rests at its
 * metastable point in the operating point and the kit buffers behind it then draw crowbar current.
 let ckhi = vdd

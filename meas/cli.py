@@ -33,9 +33,24 @@ def figure_line(name, value):
     return f"{name} = {value:.9g}"
 
 
-def run(bench, measure, argv=None):
-    """Print the [(name, value)] of measure(argv), or the error with exit code 1."""
+def state_check_run():
+    """True in a run of a bench's state check (bench/state.spice), which prints its one figure from the deck and
+    writes no record. signoff passes the deck's parameter state_check to the script as SIGNOFF_STATE_CHECK."""
+    value = os.environ.get("SIGNOFF_STATE_CHECK")
+    if value is None:
+        return False
     try:
+        return float(value) == 1
+    except ValueError:
+        raise ValueError(f"SIGNOFF_STATE_CHECK = {value!r} is no number") from None
+
+
+def run(bench, measure, argv=None):
+    """Print the [(name, value)] of measure(argv), or the error with exit code 1. A state check's run prints
+    nothing."""
+    try:
+        if state_check_run():
+            return 0
         lines = [figure_line(n, v) for n, v in measure(argv)]
     except Exception as err:
         print(f"post_{bench}: error: {err}", file=sys.stderr)
