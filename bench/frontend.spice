@@ -4,6 +4,8 @@ frontend: power-up, dark-level search and 0 to 20 uA of the whole front end with
 .param code = 32
 .param half = 0
 .param rip_delay = 0
+.param tstep = 70u
+.csparam tstep = {tstep}
 .include $ROOT/ip/tr_top.spice
 .include $ROOT/bench/photodiode.spice
 .include $ROOT/bench/logic_io.spice
@@ -32,14 +34,27 @@ vrst rst_n 0 pwl(0 0 2.5u 0 2.501u {vdd})
 but ut 0 v='8.617333e-5*(temper + 273.15)'
 
 * PHOTOCURRENT
-* Dark until the search is done (about 60 us), then 20 uA from 70 us.
-vctl ctl 0 pwl(0 0 70u 0 70.1u 20)
+* Dark until the search is done (about 60 us), then 20 uA from tstep.
+vctl ctl 0 pwl(0 0 {tstep} 0 {tstep + 0.1u} 20)
 
 .save v(vddp) v(vout) v(vrefp) v(done) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dh) v(xtop.xbias.rb)
 + v(xtop.ibdac) v(ut)
 .control
 set num_threads=1
-tran 50n 90u
+
+* MISMATCH RUNS END AT THE STEP
+* The rows that take mismatch samples read the offsets and the code, all before the photocurrent step, so
+* their runs stop there and only the nominal runs go on to the span. The kit draws a threshold shift (delvto)
+* for every device of a mismatch run and none in a nominal one, and the comparator's output buffer shows it.
+let drawn = @n.xtop.xbufp.xn0.nsg13_lv_nmos[delvto]
+set sampled = 0
+let tstop = tstep + 20u
+if drawn ne 0
+  set sampled = 1
+  let tstop = tstep
+end
+tran 50n $&tstop
+let sampled = 0*time + $sampled
 let vdd = v(vddp)
 let vref = v(vrefp)
 
@@ -50,5 +65,6 @@ let ibias = v(xtop.xbias.rb)/29.1e3
 let ibdac = v(xtop.ibdac)
 let ut = v(ut)
 write frontend.raw vdd v(vout) vref v(done) v(cmp_clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dh) ibias ibdac ut
++ sampled
 .endc
 .end

@@ -2,12 +2,16 @@
 
 Every mean is taken over one whole ripple period, so the square ripple averages out.
 
+A run with mismatch (the vector `sampled` is 1) stops at the photocurrent step and prints every figure but the
+span, which only the nominal runs read.
+
 The trim DAC's settling is read from its gate line. A MOS's gm/ID never exceeds 1/UT, so a line within
 UT*ln(1 + 1/128) of its end value holds every unit's current within 1/128 of its end value, which is 1/4 LSB of
 the DAC's current at code 32.
 """
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -46,12 +50,23 @@ def measure(argv=None):
     p.add_argument("--ripple-period", type=float, default=10e-6, help="VDD ripple period, s (10e-6)")
     p.add_argument("--tstep", type=float, required=True, help="time of the 0 -> 20 uA photocurrent step, s")
     args = p.parse_args(argv)
-    names = ["time", "v(vdd)", "v(vout)", "v(vref)", "v(done)", "v(cmp_clk)", "v(dh)", "ibias", "ibdac", "ut"]
+    names = ["time", "v(vdd)", "v(vout)", "v(vref)", "v(done)", "v(cmp_clk)", "v(dh)", "ibias", "ibdac", "ut",
+             "sampled"]
     names += [f"v({b})" for b in BITS]
     rec = read_raw(cli.raw_path(args, BENCH), names)
     t = check_time(rec["time"])
     vdd, vout, vref, ibias = rec["v(vdd)"], rec["v(vout)"], rec["v(vref)"], rec["ibias"]
     ripple, cycle, tstep = args.ripple_period, args.clk_period, args.tstep
+    sampled = rec["sampled"]
+    if np.all(sampled == 1):
+        with_span = False
+    elif np.all(sampled == 0):
+        with_span = True
+    else:
+        raise MeasError("sampled is neither 0 nor 1 throughout the record")
+    seed = os.environ.get("SIGNOFF_SEED")
+    if seed is not None and (seed != "") == with_span:
+        raise MeasError(f"sampled is {int(not with_span)} in a run with SIGNOFF_SEED = {seed!r}")
 
     # POWER-UP
     vdd_final = window_mean(t, vdd, tstep, ripple)
@@ -113,15 +128,17 @@ def measure(argv=None):
     # CODE AND SPAN
     code = sum(logic_level(t, rec[f"v({b})"], tstep, vdd_final, b) << i for i, b in enumerate(BITS))
     half = logic_level(t, rec["v(dh)"], tstep, vdd_final, "dh")
-    if t[-1] - ripple < tstep:
-        raise MeasError(f"span window starts at {t[-1] - ripple:.6g} s, before the step at {tstep:.6g} s")
-    span = window_mean(t, vout, t[-1], ripple) - dark_final
+    span = []
+    if with_span:
+        if t[-1] - ripple < tstep:
+            raise MeasError(f"span window starts at {t[-1] - ripple:.6g} s, before the step at {tstep:.6g} s")
+        span = [("span_mv", (window_mean(t, vout, t[-1], ripple) - dark_final) * 1e3)]
 
     return [
         ("cal_cycles", int(cal_cycles)),
         ("offset_raw_mv", offset_raw * 1e3),
         ("offset_cal_mv", offset_cal * 1e3),
-        ("span_mv", span * 1e3),
+        *span,
         ("strobe_margin_cycles", int(strobe_margin)),
         ("trim_margin_lsb", min(code, 63 - code)),
         ("dac_margin_cycles", int(dac_margin)),

@@ -20,12 +20,12 @@ F = 100e3
 W = 2 * math.pi * F
 
 
-def post(script, *args, run_dir=None):
-    """Run meas/post_<script>.py from the project's root as signoff does.
+def post(script, *args, run_dir=None, env=None):
+    """Run meas/post_<script>.py from the project's root as signoff does, with `env` added to its environment.
 
     Returns (exit code, {figure: value}, stdout, stderr).
     """
-    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")} | (env or {})
     if run_dir is not None:
         env["SIGNOFF_DIR"] = str(run_dir)
     done = subprocess.run([sys.executable, f"meas/post_{script}.py", *map(str, args)],
@@ -186,14 +186,14 @@ def pulses(t, edges, level):
 def frontend_record(path, *, code=45, half=1, t_done=27e-6, t_dark=None, strobes=None, raw_offset=25e-3,
                     cal_offset=0.3e-3, tau_dark=2e-6, t_bias_on=5e-6, span=0.32, t_stop=90e-6,
                     tstep=70e-6, done_glitch=True, t_bits=26e-6, done_drop=None, line_on=1.5e-6, tau_line=1e-6,
-                    ut=0.0259):
+                    ut=0.0259, sampled=0):
     """A synthetic frontend record; its figures follow from the arguments (see expected())."""
     strobes = [20.3e-6, 21.3e-6, 22.1e-6, 23.3e-6, 24.3e-6, 25.3e-6] if strobes is None else strobes
     t_dark = t_done if t_dark is None else t_dark      # the dark level's last step, then its decay
     marks = [m for s in strobes for m in (s, s + EDGE, s + 0.5e-6, s + 0.5e-6 + EDGE)]
     marks += list(done_drop or []) + [t_done, t_done + EDGE, 2e-6, 2.2e-6, 5e-6, tstep]
     marks += [strobes[0] + 0.1e-6, t_dark, t_bits, t_bits + EDGE]
-    marks += [k * 5e-6 for k in range(int(t_stop / 5e-6) + 1)] + [k * 5e-6 + EDGE for k in range(int(t_stop / 5e-6))]
+    marks += [k * 5e-6 for k in range(round(t_stop / 5e-6) + 1)] + [k * 5e-6 + EDGE for k in range(round(t_stop / 5e-6))]
     grid = np.linspace(0, t_stop, int(t_stop / 37e-9))
     t = np.union1d(grid, [m for m in marks if 0 <= m <= t_stop])
     ripple = np.interp(t % 10e-6, [0, EDGE, 5e-6, 5e-6 + EDGE, 10e-6], [-1, 1, 1, -1, -1])  # square, mean 0
@@ -210,6 +210,8 @@ def frontend_record(path, *, code=45, half=1, t_done=27e-6, t_dark=None, strobes
     line = LINE_END - LINE_STEP * np.exp(-np.maximum(t - line_on, 0) / tau_line) + 0.5e-3 * ripple
     vec["ibdac"] = ("voltage", line)
     vec["ut"] = ("voltage", np.full_like(t, ut))
+    if sampled is not None:                                     # 1 in a mismatch run
+        vec["sampled"] = ("notype", np.full_like(t, 1.0) * sampled if np.isscalar(sampled) else sampled(t))
     vec["v(cmp_clk)"] = ("voltage", pulses(t, [(s, s + 0.5e-6) for s in strobes], VDD))
     glitch = [(2e-6, 2.2e-6)] if done_glitch else []
     high = [(t_done, 2 * t_stop)] if done_drop is None else [(t_done, done_drop[0]), (done_drop[1], 2 * t_stop)]
@@ -226,7 +228,7 @@ LINE_END, LINE_STEP = 0.35, 0.05                               # DAC gate line, 
 
 def expected(code=45, half=1, t_done=27e-6, t_dark=None, done_drop=None, strobes=None, raw_offset=25e-3,
              cal_offset=0.3e-3, tau_dark=2e-6, t_bias_on=5e-6, span=0.32, line_on=1.5e-6, tau_line=1e-6,
-             ut=0.0259, **_):
+             ut=0.0259, sampled=0, **_):
     t_dark = t_done if t_dark is None else t_dark
     s1 = (strobes or [20.3e-6])[0] + EDGE / 2                  # cmp_clk crosses VDD/2 mid-edge
     t_pu = 0.9 * 5e-6                                           # vdd ramps to 1.2 V in 5 us
@@ -239,7 +241,7 @@ def expected(code=45, half=1, t_done=27e-6, t_dark=None, done_drop=None, strobes
     band = ut * math.log(1 + 1 / 128)
     t_dac = line_on + tau_line * math.log(LINE_STEP * spread / band)
     lag_s1 = LINE_STEP * math.exp(-(s1 - line_on) / tau_line) * spread
-    return {
+    figures = {
         "cal_cycles": math.ceil((max((done_drop or [0, t_done])[1] + EDGE / 2, t_settle) - t_pu) / 1e-6),
         "offset_raw_mv": raw_offset * 1e3,
         "offset_cal_mv": (cal_offset + tail) * 1e3,
@@ -252,6 +254,9 @@ def expected(code=45, half=1, t_done=27e-6, t_dark=None, done_drop=None, strobes
         "code": code,
         "half": half,
     }
+    if sampled:
+        del figures["span_mv"]
+    return figures
 
 
 FRONTEND_CASES = {
@@ -264,6 +269,8 @@ FRONTEND_CASES = {
     "slow_dark": {"tau_dark": 5e-6, "span": 0.25},
     "slow_dac_line": {"tau_line": 3e-6, "line_on": 1e-6},     # settles at 18.8 us, 1.5 us before the strobe
     "hot_dac_line": {"ut": 0.0307},                             # 85 C: a wider band, earlier settling
+    "sampled_to_the_step": {"sampled": 1, "t_stop": 70e-6},     # a mismatch run, no span
+    "sampled_past_the_step": {"sampled": 1, "code": 20, "cal_offset": -1.1e-3},
 }
 
 
@@ -278,7 +285,8 @@ def test_frontend_synthetic_record(tmp_path, case):
                  "raw_margin_cycles"):
         assert figs[name] == want[name], name
     for name in ("offset_raw_mv", "offset_cal_mv", "span_mv"):
-        assert figs[name] == pytest.approx(want[name], abs=1e-4), name
+        if name in want:
+            assert figs[name] == pytest.approx(want[name], abs=1e-4), name
     assert figs["dac_lag_lsb"] == pytest.approx(want["dac_lag_lsb"], rel=1e-3, abs=1e-9)
 
 
@@ -303,8 +311,28 @@ FRONTEND_FAILS = {
     "strobe_before_powerup_window": ({"strobes": [12e-6, 13e-6]}, "before power-up"),
     "no_strobe": ({"strobes": [95e-6]}, "no strobe"),
     "short_after_step": ({"t_stop": 75e-6}, "span window"),
+    "nominal_stopped_at_step": ({"t_stop": 70e-6}, "span window"),
+    "sampled_stopped_before_step": ({"sampled": 1, "t_stop": 68e-6}, "outside the record"),
+    "sampled_changes": ({"sampled": lambda t: (t > 30e-6).astype(float)}, "neither 0 nor 1"),
+    "sampled_not_a_flag": ({"sampled": 0.5}, "neither 0 nor 1"),
+    "sampled_missing": ({"sampled": None}, "'sampled' not found"),
     "no_temperature": ({"ut": 0.0}, "thermal voltage"),
 }
+
+
+@pytest.mark.parametrize("seed, sampled", [("", 0), ("7", 1)])
+def test_frontend_run_agrees_with_its_seed(tmp_path, seed, sampled):
+    frontend_record(tmp_path / "frontend.raw", sampled=sampled)
+    rc, figs, _, err = post("frontend", "--tstep", 70e-6, run_dir=tmp_path, env={"SIGNOFF_SEED": seed})
+    assert rc == 0, err
+    assert ("span_mv" in figs) == (sampled == 0)
+
+
+@pytest.mark.parametrize("seed, sampled", [("", 1), ("7", 0)])
+def test_frontend_run_against_its_seed_fails(tmp_path, seed, sampled):
+    frontend_record(tmp_path / "frontend.raw", sampled=sampled)
+    rc, _, out, err = post("frontend", "--tstep", 70e-6, run_dir=tmp_path, env={"SIGNOFF_SEED": seed})
+    assert rc != 0 and out == "" and "SIGNOFF_SEED" in err
 
 
 @pytest.mark.parametrize("case", sorted(FRONTEND_FAILS))
@@ -376,6 +404,17 @@ def test_wrong_record_and_no_run_folder_fail(script):
     assert rc != 0 and out == "" and "not found" in err
     rc, _, out, err = post(script, *SCRIPTS[script])
     assert rc != 0 and out == "" and "SIGNOFF_DIR" in err
+
+
+@pytest.mark.parametrize("script", sorted(SCRIPTS))
+def test_state_check_run_prints_nothing(tmp_path, script):
+    """A state check's run has no record and prints nothing; any other run without a record fails."""
+    rc, _, out, err = post(script, *SCRIPTS[script], run_dir=tmp_path, env={"SIGNOFF_STATE_CHECK": "1"})
+    assert rc == 0 and out == "" and err == ""
+    rc, _, out, err = post(script, *SCRIPTS[script], run_dir=tmp_path, env={"SIGNOFF_STATE_CHECK": "0"})
+    assert rc != 0 and out == "" and "no such raw file" in err
+    rc, _, out, err = post(script, *SCRIPTS[script], run_dir=tmp_path, env={"SIGNOFF_STATE_CHECK": "yes"})
+    assert rc != 0 and out == "" and "no number" in err
 
 
 def test_runs_as_a_module_too():
