@@ -1,4 +1,4 @@
-settle: dark settling of the output after the trim code steps from 32 to {code}
+settle: dark settling at the comparator's gates after the trim code steps from 32 to {code}
 * The band is 0.35 mV at every corner, about 1/4 of the smallest LSB of the dc bench (ss). The search leaves
 * each bit 4 cycles (4 us) to settle.
 .param code = 0
@@ -38,11 +38,19 @@ set num_threads=1
 run
 
 * LAST EXIT FROM THE BAND
-meas tran vfin avg v(vout) from=25u to=30u
-let dev = abs(v(vout) - vfin)
+* The comparator decides on its gates, behind 39 kohm and 6 pF each, so the row times their difference.
+* vout's own settling is printed beside it.
 let bandv = 0.35e-3
-meas tran tlast when dev=bandv fall=last
-let settle_us = (tlast - 10e-6)*1e6
+let gates = v(xtop.xcmp.gp) - v(xtop.xcmp.gn)
+meas tran gfin avg gates from=25u to=30u
+let gdev = abs(gates - gfin)
+meas tran tgate when gdev=bandv fall=last
+let settle_us = (tgate - 10e-6)*1e6
+meas tran vfin avg v(vout) from=25u to=30u
+let vdev = abs(v(vout) - vfin)
+meas tran tout when vdev=bandv fall=last
+let vout_settle_us = (tout - 10e-6)*1e6
 echo "settle_us = $&settle_us"
+echo "vout_settle_us = $&vout_settle_us"
 .endc
 .end
