@@ -7,6 +7,7 @@
 #   make ppg        long PPG-like records on the model, with each corner's parameters from its model bench
 #   make flow       the search logic through the stock OpenROAD flow, in build/flow
 #   make figures    the datasheet's curves from the run folders of a whole sign-off (RUN=...)
+#   make crossings  every bench at the ends of the specification's ranges, nominal, in build/crossings
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BENCH ?= dc
@@ -14,7 +15,7 @@ CORNER ?= tt_1p20V_27C
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test signoff sim clean gds rules layout-png figures flow ppg
+.PHONY: all build test signoff sim clean gds rules layout-png figures flow ppg crossings
 all: build
 
 build: build/tr_cal.vvp $(VENV)/ok rules
@@ -91,3 +92,21 @@ ppg: build
 	  signoff sim signoff/transresistor.toml model --corner $$c || exit 1; \
 	  cp $(PPG_RUNS)/$$c/params.json build/ppg/$$c.json || exit 1; done
 	$(PYTHON) -m model.ppg $(foreach c,$(PPG_CORNERS),build/ppg/$(c).json)
+
+# CROSSINGS
+# Every bench that has corners runs nominal (--samples 0, which leaves out the rows that take samples) at each
+# corner of bench/crossings.toml but the typical one, every block extracted, into build/crossings (its
+# spec/table.md and spec/values.csv). --corner replaces each row's own corners, so a row held at one end by its
+# corners and `at` (temp = 85 on ss_1p08V_0C) would repeat at every crossing. Such rows read benches named *_end,
+# which are left out here because the crossings run those ends as corners of their own.
+# Its cost (CPU seconds, wall time on -j 3) is in doc/notes/crossings.md.
+CROSS_JOBS ?= 3
+cross_list = $(shell $(PYTHON) -c 'import sys, tomllib; \
+  read = lambda p: (lambda c: (read(c["include"]) if "include" in c else []) + [c])(tomllib.load(open(p, "rb"))); \
+  items = [x for c in read("bench/crossings.toml") for x in c.get(sys.argv[1], [])]; \
+  names = [x["name"] for x in items if "no_corners" not in x and not x["name"].endswith("_end")]; \
+  print((" " if sys.argv[1] == "bench" else ",").join(n for n in names if n != "tt_1p20V_27C"))' $(1))
+
+crossings: build
+	signoff sim bench/crossings.toml $(call cross_list,bench) --corner $(call cross_list,corner) \
+	  --samples 0 -j $(CROSS_JOBS) --out build/crossings
