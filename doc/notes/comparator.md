@@ -10,9 +10,8 @@ node rises to `vdd` and the latch draws no current once it has settled.
 
 `compos` drives `inp` from a copy of the core's output stage: the follower (W30/L8, ng 6) and its 2 uA sink
 (W8/L40) on a private diode line fed from `vbp` of the bias block, with the 2 pF ADC load and 10 fF of wire. The
-follower's gate is fed from a slow ramp through 50 kohm with 1.3 pF of cap_cmim beside the follower's own gate.
-This matches the core's y node in the dark at code 32, taken from an AC current injected at y in the `tr_top`
-wiring:
+follower's gate is fed through 50 kohm with 1.3 pF of cap_cmim beside the follower's own gate. This matches the
+core's y node in the dark at code 32, taken from an AC current injected at y in the `tr_top` wiring:
 
 | corner | core, at 1 kHz | core, -3 dB | bench copy, at 1 kHz | bench copy, -3 dB |
 |---|---|---|---|---|
@@ -20,31 +19,75 @@ wiring:
 | ss_1p08V_0C | 55.8 kohm | 1.59 MHz | 50.0 kohm | 1.74 MHz |
 | ff_1p32V_85C | 50.2 kohm | 1.72 MHz | 50.0 kohm | 1.90 MHz |
 
-The control block sets the gate level so that `vout` crosses `vref` in the middle of the ramp, which moves `vout`
-by about 12.5 mV over 36 strobes at 1 MHz (about 0.35 mV a strobe; the trip point is the midpoint, within
-0.17 mV). The ramp first took 120 strobes at 0.12 mV, then 70 at 0.18 mV. Sign-off time set the present ramp. We
-ran ff samples 1 to 3 (`signoff sim` with `--corner ff_1p32V_85C --samples 3`, the deck in a scratch configuration)
-in two steps from the 70-strobe deck:
-
-| deck | trip points, samples 1 to 3 | kick_diff_mv | CPU a run |
-|---|---|---|---|
-| 70 strobes, step limit 2 ns (values of the CI run of b780a85) | 3.526, 1.336, 1.490 mV | 0.302-0.316 | about 150 s (CI, every core busy) |
-| 70 strobes, step limit 10 ns | 3.526, 1.336, 1.490 mV | 0.296-0.312 | 107 s |
-| 36 strobes, step limit 10 ns (kept) | 3.593, 1.299, 1.614 mV | 0.286-0.311 | 69 s |
-
-The 10 ns limit moves the trip points by less than 0.01 mV, because the truncation error sets the step in the regeneration since the charge
-tolerance is 0.1 fC. The shorter ramp moves each trip point by its quantisation, at most 0.17 mV, which adds about
-0.1 mV in quadrature to a sigma near 1.5 mV. The reference pin is the shared bench reference (1 kohm, 2 pF).
+The bench strobes as `tr_cal` does, 1 us high at the end of each 5 us slot, and finds the trip point by a binary
+search of seven decisions. Two operating points set the follower's gate so that `vout` starts at `vref`. After
+each decision the gate's source moves by half the last step, down after a high decision, so the input settles
+through the same gate network as the core's y node when the DAC steps. The steps at the gate are 5 mV down to
+0.16 mV (about 3.9 mV to 0.12 mV at `vout`), so the search reaches about 7.8 mV either side of `vref`. The
+decision is sampled from the buffered output 5 ns before the strobe falls, which is where `tr_cal` samples `cmp`.
+`meas/post_compos.py` reads the record:
 
 | figure | meaning |
 |---|---|
-| `offset_mv` | in-circuit trip point, `vout - vref` at the pins just before the strobe, midway between the last low and the first high decision |
-| `tdec_ns` | strobe edge to `outp` at that least-overdrive decision |
-| `kick_inp_mv`, `kick_inn_mv` | move of each pin from the strobe edge to the decision (StrongARM outputs parted by a tenth of the supply) |
+| `offset_mv` | in-circuit trip point: the middle of the last bracket, between the last trial decided low and the last decided high, each trial being `vout - vref` at the pins 1 ns before its strobe |
+| `bracket_mv` | width of that bracket (0.12 mV) |
+| `tdec_ns` | strobe edge to the winning StrongARM node crossing half the supply |
+| `kick_inp_mv`, `kick_inn_mv` | move of each pin from 1 ns before the strobe edge to the decision (StrongARM outputs parted by a tenth of the supply) |
 | `kick_pins_mv` | their difference |
 | `kick_diff_mv` | the same difference at the pair's gates, behind the isolation, which is what shifts the decision |
-| `xwin_v` | the winning StrongARM node 480 ns after that strobe edge, just before the reset |
-| `idle_ua` | comparator supply current with the clock stopped low (transient) |
+| `xwin_v` | the winning StrongARM node 20 ns before the strobe falls |
+| `idle_ua` | comparator supply current over the last 4 us, the clock stopped low |
+
+`tdec_ns`, the kicks and `xwin_v` are read at the decision whose trial lies nearest the trip point, the one with
+the least overdrive. A trip point beyond the search's reach gives no figure, and neither does a strobe with no
+decision. A run takes 40 us.
+
+## Strobing at the logic's cadence
+
+The bench used to ramp the gate through 36 strobes at 1 MHz, high 0.5 us (first 120, then 70 strobes). Behind
+39 kohm and 6 pF each gate then had only 0.5 us to recover from the reset kick of the strobe before, so the gates
+sat up to 1.7 mV below their pins at the next decision, and `comp_trip` and `comp_offset` carried a part of the
+bench's making (the design review of the drawn front end, G3). A ramp at the logic's cadence would have taken
+180 us a run. The search takes seven strobes in 40 us: at the decisions the gates lie within 0.3 uV of their pins
+(tt, nominal). Both benches with all four blocks extracted, `signoff sim signoff/transresistor.toml compos
+--corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_85C -j 3` (ten fixed-seed samples at each corner):
+
+| row | corner | ramp, 1 us cadence | search, 5 us slots |
+|---|---|---|---|
+| `comp_trip` (mean) | tt_1p20V_27C | 0.618 mV | 0.559 mV |
+| | ss_1p08V_0C | 0.375 mV | 0.424 mV |
+| | ff_1p32V_85C | 1.063 mV | 0.601 mV |
+| `comp_offset` (sigma) | tt_1p20V_27C | 0.705 mV | 0.548 mV |
+| | ss_1p08V_0C | 0.776 mV | 0.707 mV |
+| | ff_1p32V_85C | 0.915 mV | 0.837 mV |
+| `comp_kick` (worst sample) | tt_1p20V_27C | 0.186 mV | 0.141 mV |
+| | ss_1p08V_0C | 0.102 mV | 0.083 mV |
+| | ff_1p32V_85C | 0.434 mV (sample 4) | 0.238 mV (sample 4) |
+| CPU seconds, 30 runs | | 2267 | 668 |
+
+The ramp's figures are those of the CI run of c8d2bee to the last digit, so the design had not moved since. The
+largest change is the mean at ff, where the decision is slowest and the old cadence left the most charge on the
+gates. The kick falls because the gates no longer drift back from the last strobe while the pair integrates.
+
+## Input isolation against the new figures
+
+We ran the search on the schematics (`--schematic`, every block) with the comparator as drawn, without the
+isolation (each gate tied to its pin, the two rhigh and two cap_cmim instances kept with both ends on `vss`, so
+every other device draws the same mismatch) and with the caps at half their area (3 pF). Scratch copies of
+`ip/tr_comp.spice`, not kept; ten samples at each sign-off corner:
+
+| comparator | comp_trip (mean), tt / ss / ff | comp_offset (sigma), tt / ss / ff | comp_kick, worst |
+|---|---|---|---|
+| 39 kohm, 6 pF (as drawn) | 0.169 / 0.094 / 0.421 mV | 1.31 / 1.21 / 1.50 mV | 0.253 mV (ff) |
+| 39 kohm, 3 pF | 0.169 / 0.095 / 0.421 mV | 1.31 / 1.21 / 1.50 mV | 0.506 mV (ff, 2 samples over 0.5) |
+| no isolation | -0.619 / -0.784 / -0.201 mV | 1.29 / 1.19 / 1.53 mV | 4.81 mV (ss; 2.67 to 4.81 over all 30) |
+
+Without the isolation the kick at the gates is that at the pins, 2.7 to 4.8 mV, ten times the row's limit, and
+the trip point moves by 0.6 to 0.9 mV. Half the capacitance doubles the kick to the limit, and leaves every
+sample's trip point in the same 0.12 mV bracket. The 39 kohm and 6 pF
+are therefore still needed at the logic's cadence, with about half of the kick row's limit left at ff. What the
+longer low phase allows is a longer time constant (4 us against 240 ns), which the present values do not use.
+The schematic's offset sigmas (1.2 to 1.5 mV) stay above the extracted comparator's (0.55 to 0.84 mV) as before.
 
 ## Failing cases and causes
 
@@ -139,7 +182,7 @@ Attempt 3 met the row with 0.02 mV to spare, and the shorter ramp alone read it 
 the limit. Attempt 4 aims at the reset switches' share (fourth line of the fit) and leaves the row a margin of
 0.23 mV; its shares were not fitted again.
 
-## Results
+## Results on the ramp
 
 Schematic, the design of attempt 4 on the 36-strobe ramp, in the whole sign-off of `.ci/run` on a clean clone of
 commit 23ed8eb. Every sample gave a value at every corner.
@@ -164,9 +207,28 @@ Its estimated wire loads left the schematic. The drawn wiring puts 38 fF on `xp`
 decision takes about twice as long (86 to 120 ns in `compos` on the extracted comparator, scratch configuration,
 `doc/notes/comp-layout.md`), still well inside the strobe's high phase. In the CI run of c8d2bee the offset sigma
 is 0.71 to 0.92 mV, the mean trip point at most 1.06 mV and the differential kick at most 0.434 mV (limit 0.5).
+With the search the decision reads 63 to 97 ns (`tdec_ns` to the winning StrongARM node, no longer to `outp`), and
+the rows are those of the table in "Strobing at the logic's cadence".
 
 ## Open
 
 - The frontend bench runs the comparator with the configuration's own options (gear, reltol 1e-4) and not with
   `trtol=1`, so it can meet the same stop; none of its 43 runs in the CI run named in the README did.
 - The bench copy's source resistance is the tt value (50 kohm). The core's y node is 56 kohm at ss.
+
+## The comparator alone
+
+`comp` (the block alone, 1 kohm and 2 pF on both pins, `signoff/tr_comp.toml`) searches the same way, strobed
+as the logic does, with ten decisions over ±40 mV of `vref`, so its last bracket is 0.078 mV wide against the
+0.3 mV strobe steps of its former fine ramp. The isolation sits inside the block, so the logic's cadence matters
+here as well. A run takes 56 us (12 s) against 73 us (53 s). `signoff sim signoff/tr_comp.toml comp --corner
+tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_85C --samples 0`, extracted:
+
+| corner | ramp: trip point, tdec_ns | search: trip point, tdec_ns |
+|---|---|---|
+| tt_1p20V_27C | 0.0152 mV, 91 | 0.039 mV (bracket 0 to 0.078), 69 |
+| ss_1p08V_0C | 0.0122 mV, 109 | 0.039 mV (bracket 0 to 0.078), 88 |
+| ff_1p32V_85C | 0.0181 mV, 121 | 0.039 mV (bracket 0 to 0.078), 71 |
+
+The drawn asymmetry lies within the first bracket at every corner. `comp_shields` is still caught
+(`signoff run signoff/tr_comp.toml --only faults`): 8.40 to 20.43 mV against ±0.5.
