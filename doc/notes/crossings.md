@@ -1,131 +1,160 @@
 # Crossings
 
 The sign-off corners are tt_1p20V_27C, ss_1p08V_0C and ff_1p32V_85C. The crossings are the other ends of the
-specification's ranges: slow and fast at 1.08 V and 85 °C, fast at 1.32 V and 0 °C, typical at both supply ends,
-and the MOS corners each with the other extreme of the passives (ss with the passives' `bcs` models, ff with
-their `wcs` models). They are defined in `bench/crossings.toml`, which includes the sign-off
-configuration, so every row runs with its own `at` sweep on the extracted `tr_core` and `tr_trimdac` and on the
-schematics of `tr_bias` and `tr_comp`. Nominal devices (`--samples 0`); the frontend bench (offset_cal,
-cal_cycles, strobe_margin, trim_margin) is the whole circuit, not a block's bench, and was not run here.
+specification's ranges, defined in `bench/crossings.toml`: the eight process ends (ss and ff at 1.08 and 1.32 V
+and at 0 and 85 °C, two of them sign-off corners), typical at both supply ends and both temperature ends, and the
+MOS corners each with the passives' other extreme (ss with `bcs` passives, ff with `wcs`). The configuration
+includes the sign-off one, so every row comes with its own `at` sweep.
 
-## Every block drawn, with the DAC's sixteen reference diodes
+## The run
 
-After the trim DAC took sixteen reference diodes fed 1.96 uA and the bias and the comparator were drawn, we reran
-the benches that this change bears on at the seven crossings, with all four blocks extracted:
-`signoff sim CONFIG frontend biasstart noise --corner $X --samples 0 -j 4`, where CONFIG was a scratch copy of
-`signoff/transresistor.toml` (not kept) with the seven corners of `bench/crossings.toml` added and without the
-faults and the frontend rows that set their own corners or `at` (ripple phases, hot rows), so that the whole
-circuit runs once a crossing.
+`make crossings` runs every bench that has corners (`dc ac loop noise psrr supply biasstart settle step frontend
+compos model`, read from the configurations) nominal at the fourteen corners of `bench/crossings.toml` other than
+tt_1p20V_27C, with all four blocks extracted, into `build/crossings`. Its `spec/table.md` and `spec/values.csv`
+hold every row's worst end and every run's value. make exits non-zero when a row misses at an end, and the tables
+are written all the same.
 
-| crossing | bias_startup, 1 us ramp | dac_settle (cycles) | raw_settle (cycles) | dac_lag_lsb | offset_cal | span | noise_codes, code 60 |
+`--corner` replaces each row's own corners, so the whole circuit runs once a crossing. What the run leaves out:
+
+- Rows that take mismatch samples (`offset_cal`, `offset_raw`, `trim_margin`, `comp_offset`, `comp_trip`,
+  `comp_kick`, `offset_cal_ripple`, `offset_cal_edge`, `offset_cal_hot`), because `--samples 0` drops them. Ten
+  samples at fourteen ends would cost ten times the frontend and compos runs. The crossings configuration reads
+  the offset, the trim margin, the trip point and the kick from the same nominal runs (`crossing_offset_cal`,
+  `crossing_trim_margin`, `crossing_comp_trip`, `crossing_comp_kick`). `comp_offset`, a sigma, has no nominal
+  stand-in, and the two ripple phases are not run at the ends.
+- Rows held at one end by their own corners and `at` (`slot_settle_hot`, `dac_settle_hot`, `raw_settle_hot`,
+  `offset_cal_hot`, at ss_1p08V_0C with temp 85). With `--corner` they would repeat at every crossing, each time
+  at 85 °C. They read the benches `settle_end` and `frontend_end`, which the target leaves out, and their end is
+  the ss_1p08V_85C crossing, where `slot_settle`, `dac_settle` and `raw_settle` run. Rows added at an end later
+  must read an `_end` bench as well (a `dc_end` or `biasstart_end` where needed).
+- The logic and flow benches, which have no corners.
+
+Cost of the first run: 654 runs, 7,680 CPU s, 43 minutes on `-j 3` with other work on the machine.
+
+| bench | runs | CPU s | longest run |
+|---|---|---|---|
+| psrr | 56 | 1016 | 47 s |
+| dc | 56 | 1002 | 27 s |
+| biasstart | 42 | 865 | 43 s |
+| supply | 28 | 828 | 221 s (ff_1p08V_85C) |
+| loop | 168 | 711 | 10 s |
+| model | 14 | 696 | 58 s |
+| frontend | 14 | 685 | 52 s |
+| step | 42 | 654 | 38 s |
+| settle | 28 | 520 | 24 s |
+| compos | 14 | 296 | 23 s |
+| ac | 70 | 231 | 9 s |
+| noise | 56 | 180 | 12 s |
+
+## First run (before the change of Rt, vref and the bias's start-up)
+
+`make crossings` at commit a270c91, on the design of 1000eb6 with the benches of this note's commit: the state
+checks, `compos` by a binary search, `slot_settle` at the comparator's gates. Every row's worst end over the
+fourteen corners, with its margin as a share of the limit (a limit of 0 has none):
+
+| row | figure | limit | worst value | worst end | margin | range | |
 |---|---|---|---|---|---|---|---|
-| ss_1p08V_85C | 7.07 us | 14 | 4 | 0.090 | 0.06 mV | 310.7 mV | 15.38 pA/rtHz |
-| ff_1p08V_85C | 9.50 us | 11 | 1 | 0.076 | 0.10 mV | 253.2 mV | 16.90 pA/rtHz |
-| ff_1p32V_0C | 2.76 us | 19 | 9 | 0.098 | -0.40 mV | 200.1 mV | 17.65 pA/rtHz |
-| tt_1p08V_27C | 5.08 us | 16 | 6 | 0.082 | 0.56 mV | 239.4 mV | 16.26 pA/rtHz |
-| tt_1p32V_27C | 5.55 us | 15 | 5 | 0.107 | -0.38 mV | 241.9 mV | 16.46 pA/rtHz |
-| ss_1p08V_0C_bcs | 4.26 us | 16 | 6 | 0.071 | -0.58 mV | 222.8 mV | 18.50 pA/rtHz |
-| ff_1p32V_85C_wcs | 4.98 us | 17 | 7 | 0.121 | 0.28 mV | 281.3 mV | 14.67 pA/rtHz |
+| function_typical | `frontend.span_mv` | at least 200 | 198.2 mV | ff_1p08V_0C | -0.9 % | 198.2 to 314.3 (14 runs) | missed |
+| function | `frontend.span_mv` | at least 200 | 198.2 mV | ff_1p08V_0C | -0.9 % | 198.2 to 314.3 (14 runs) | missed |
+| linearity | `dc.lin_pct_fs` | at most 1.5 | 0.4283 % FS | ff_1p32V_85C | 71.4 % | 0.21 to 0.4283 (14 runs) |  |
+| psrr | `psrr.psrr_db` | at least 24 | 33.44 dB | ss_1p08V_0C_bcs | 39.3 % | 33.44 to 36.96 (14 runs) |  |
+| bandwidth | `ac.bw_khz` | at least 200 | 248 kHz | ss_1p08V_85C iin_ua=20 | 24.0 % | 248 to 618.7 (28 runs) |  |
+| noise | `noise.in_pa_rthz` | at most 20 | 14.04 pA/rtHz | ss_1p08V_0C_bcs | 29.8 % | 11.81 to 14.04 (14 runs) |  |
+| cal_cycles | `frontend.cal_cycles` | at most 64 | 59 cycles | ss_1p08V_0C | 7.8 % | 59 to 59 (14 runs) |  |
+| supply_current | `supply.idd_ua` | at most 100 | 69.32 uA | ff_1p32V_85C | 30.7 % | 53.96 to 69.32 (14 runs) |  |
+| phase_margin | `loop.pm_deg` | at least 50 | 77.65 deg | ff_1p08V_0C iin_ua=1 | 55.3 % | 77.65 to 89.02 (28 runs) |  |
+| bias_startup | `biasstart.start_us` | at most 10 | 9.498 us | ff_1p08V_85C ramp_us=1 | 5.0 % | 0 to 9.498 (28 runs) | 5 % |
+| model_gain | `model.gain_err_pct` | at most 3 | 2.005 % | ss_1p08V_85C | 33.2 % | 0.6356 to 2.005 (14 runs) |  |
+| linearity_stretch (stretch) | `dc.lin_pct_fs` | at most 0.5 | 0.4283 % FS | ff_1p32V_85C | 14.3 % | 0.21 to 0.4283 (14 runs) |  |
+| psrr_stretch (stretch) | `psrr.psrr_db` | at least 34 | 33.44 dB | ss_1p08V_0C_bcs | -1.7 % | 33.44 to 36.96 (14 runs) | missed |
+| pd_follow | `psrr.pd_follow` | at most 0.15 | 0.01824  | ss_1p08V_85C | 87.8 % | 0.008257 to 0.01824 (14 runs) |  |
+| dac_droop | `dc.dac_droop_lsb` | at most 0.25 | 0.03214 LSB | ff_1p32V_85C_wcs | 87.1 % | 0.01546 to 0.03214 (14 runs) |  |
+| dark_mid | `dc.dark_mid_lsb` | at least -20, at most 20 | 17.35 LSB | ff_1p32V_85C | 13.2 % | -10.8 to 17.35 (14 runs) |  |
+| lsb | `dc.lsb_mv` | at most 2.5 | 1.938 mV | ff_1p32V_85C | 22.5 % | 1.397 to 1.938 (14 runs) |  |
+| strobe_margin | `frontend.strobe_margin_cycles` | at least 1 | 23 cycles | ff_1p08V_85C | 2200.0 % | 23 to 29 (14 runs) |  |
+| ibias_end | `biasstart.ibias_end_ua` | at least 5.1 | 11.47 uA | ss_1p08V_0C ramp_us=100 | 124.8 % | 11.47 to 16.63 (28 runs) |  |
+| bias_supply_sens | `biasstart.vdd_sens_pct` | at most 0.1 | 0.08106 %/% | ff_1p32V_85C_wcs ramp_us=1 | 18.9 % | 0.0668 to 0.08106 (14 runs) |  |
+| startup_end | `biasstart.startup_end_na` | at most 103 | 64.04 nA | ff_1p32V_85C_wcs ramp_us=1 | 37.8 % | 19.32 to 64.04 (28 runs) |  |
+| bandwidth_dark | `ac.bw_khz` | at least 200 | 322.1 kHz | ss_1p08V_85C code=0 iin_ua=0 | 61.1 % | 322.1 to 615.5 (28 runs) |  |
+| phase_margin_dark | `loop.pm_deg` | at least 50 | 70.31 deg | ff_1p08V_0C code=0 iin_ua=0 | 40.6 % | 70.31 to 82.18 (28 runs) |  |
+| step_overshoot | `step.overshoot_pct` | at most 10 | 0.1078 % | ss_1p08V_85C code=0 | 98.9 % | 0 to 0.1078 (28 runs) |  |
+| step_settle | `step.settle_us` | at most 4 | 1.905 us | ss_1p08V_85C code=0 | 52.4 % | 1.065 to 1.905 (28 runs) |  |
+| slot_settle | `settle.settle_us` | at most 4 | 3.053 us | ff_1p32V_85C_wcs code=0 | 23.7 % | 1.623 to 3.053 (28 runs) |  |
+| dac_settle | `frontend.dac_margin_cycles` | at least 1 | 11 cycles | ff_1p08V_85C | 1000.0 % | 11 to 19 (14 runs) |  |
+| raw_settle | `frontend.raw_margin_cycles` | at least 0 | 1 cycles | ff_1p08V_85C | - | 1 to 9 (14 runs) | 1 cycle |
+| rin | `ac.rin_ohm` | at most 500 | 179.9 Ohm | ff_1p32V_85C_wcs iin_ua=1 | 64.0 % | 34.34 to 179.9 (53 runs) |  |
+| node_margin | `loop.pm_deg` | at least 50 | 84.03 deg | ff_1p32V_0C iin_ua=1 probe=1 | 68.1 % | 84.03 to 89.31 (28 runs) |  |
+| node_margin_dark | `loop.pm_deg` | at least 50 | 76.29 deg | ff_1p08V_0C code=0 iin_ua=0 probe=1 | 52.6 % | 76.29 to 87.08 (28 runs) |  |
+| node_margin_codes | `loop.pm_deg` | at least 50 | 87.97 deg | ff_1p32V_0C code=60 iin_ua=20 probe=1 | 75.9 % | 87.97 to 89.43 (14 runs) |  |
+| linearity_codes | `dc.lin_pct_fs` | at most 1.5 | 1.377 % FS | ss_1p08V_0C code=3 | 8.2 % | 0.4729 to 1.377 (28 runs) |  |
+| psrr_codes | `psrr.psrr_db` | at least 24 | 32.01 dB | ss_1p08V_0C_bcs code=60 | 33.4 % | 32.01 to 38.37 (28 runs) |  |
+| noise_codes | `noise.in_pa_rthz` | at most 20 | 18.5 pA/rtHz | ss_1p08V_0C_bcs code=60 | 7.5 % | 10.19 to 18.5 (28 runs) |  |
+| phase_margin_codes | `loop.pm_deg` | at least 50 | 84.27 deg | ff_1p08V_0C code=3 iin_ua=20 | 68.5 % | 84.27 to 91.73 (28 runs) |  |
+| state_ac | `ac.state_mv` | at most 1 | 7.536e-05 mV | ff_1p32V_85C code=63 iin_ua=0 state_check=1 | 100.0 % | 5.508e-06 to 7.536e-05 (14 runs) |  |
+| state_loop | `loop.state_mv` | at most 1 | 8.755e-05 mV | ff_1p32V_85C_wcs code=63 iin_ua=0 state_check=1 | 100.0 % | 3.642e-06 to 8.755e-05 (14 runs) |  |
+| state_step | `step.state_mv` | at most 1 | 9.368e-05 mV | ff_1p32V_85C code=63 state_check=1 | 100.0 % | 5.966e-06 to 9.368e-05 (14 runs) |  |
+| state_dc | `dc.state_mv` | at most 1 | 9.385e-05 mV | ff_1p32V_85C_wcs code=63 state_check=1 | 100.0 % | 4.436e-06 to 9.385e-05 (14 runs) |  |
+| state_noise | `noise.state_mv` | at most 1 | 0.01767 mV | ff_1p08V_85C code=60 state_check=1 | 98.2 % | 2.676e-06 to 0.01767 (14 runs) |  |
+| state_psrr | `psrr.state_mv` | at most 1 | 0.01767 mV | ff_1p08V_85C code=60 state_check=1 | 98.2 % | 2.676e-06 to 0.01767 (14 runs) |  |
+| state_supply | `supply.state_mv` | at most 1 | 5.871e-05 mV | ss_1p32V_85C state_check=1 | 100.0 % | 3.022e-06 to 5.871e-05 (14 runs) |  |
+| state_biasstart | `biasstart.state_mv` | at most 1 | 6.052e-05 mV | ss_1p32V_0C state_check=1 | 100.0 % | 3.851e-06 to 6.052e-05 (14 runs) |  |
+| crossing_comp_trip | `compos.offset_mv` | at least -1.7, at most 1.7 | 0.311 mV | ss_1p08V_0C | 81.7 % | 0.05195 to 0.311 (14 runs) |  |
+| crossing_comp_kick | `compos.kick_diff_mv` | at most 0.5 | 0.1637 mV | ff_1p32V_85C | 67.3 % | 0.02571 to 0.1637 (14 runs) |  |
+| crossing_offset_cal | `frontend.offset_cal_mv` | at least -10, at most 10 | -0.5815 mV | ss_1p08V_0C_bcs | 94.2 % | -0.5815 to 0.5755 (14 runs) |  |
+| crossing_trim_margin | `frontend.trim_margin_lsb` | at least 3 | 14 LSB | ff_1p32V_85C | 366.7 % | 14 to 30 (14 runs) |  |
 
-- The search decides on a settled DAC at every crossing: the first strobe comes 11 to 19 cycles after the DAC's
-  current is within 1/4 LSB, and the raw-offset window starts 1 to 9 cycles after it. `cal_cycles` is 59 at
-  every crossing.
-- `bias_startup` is longest at ff_1p08V_85C, 9.50 us on the 1 us ramp against 10 (6.94 us before the change, with
-  the bias a schematic). With the bias as its schematic it reads 8.41 us there, so the larger DAC leg on the
-  multiplier's PMOS line adds about 1.5 us and the drawn bias's wiring about 1.1 us. At ss_1p08V_0C, a sign-off
-  corner, it reads 6.90 us (5.73 us in the last CI run). `ibias_end` is at least 11.62 uA and `startup_end` at
-  most 64.0 nA over the crossings, and `bias_supply_sens` at most 0.081 %/%.
-- `noise_codes` at ss_1p08V_0C_bcs, code 60, now reads 18.50 pA/rtHz (20.008 before): sixteen reference diodes
-  divide the reference's noise gain at code 60 by four. The worst `noise` over the crossings is 14.04 pA/rtHz.
-- The span of the whole circuit is smallest at ff_1p32V_0C, 200.08 mV against the function row's 200, where the
-  triode pair is strongest. This crossing was not run with the frontend bench before; the dc bench's span there
-  is in the table below.
+`function_typical` runs at every end because `--corner` replaces its one corner, so it repeats `function`.
 
-The table below is the earlier run, before this change.
+Key figures at each end (the same run):
 
-## Commands
+| end | span (mV) | bias_startup, 1 us ramp (us) | lsb (mV) | dark_mid (LSB) | slot_settle, code 0 / 16 (us) | offset_cal, nominal (mV) | code |
+|---|---|---|---|---|---|---|---|
+| ss_1p08V_0C | 248.0 | 6.90 | 1.397 | -10.80 | 3.017 / 2.666 | 0.452 | 43 |
+| ss_1p08V_85C | 310.7 | 7.07 | 1.745 | 10.45 | 3.013 / 2.689 | 0.063 | 21 |
+| ss_1p32V_0C | 250.8 | 7.68 | 1.417 | -8.09 | 2.954 / 2.608 | 0.240 | 40 |
+| ss_1p32V_85C | 314.3 | 6.51 | 1.769 | 12.65 | 3.010 / 2.717 | 0.389 | 19 |
+| ff_1p08V_0C | 198.2 | 5.20 | 1.513 | -4.98 | 1.882 / 1.623 | 0.576 | 37 |
+| ff_1p08V_85C | 253.2 | 9.50 | 1.914 | 15.50 | 2.021 / 1.762 | 0.097 | 16 |
+| ff_1p32V_0C | 200.1 | 2.76 | 1.532 | -2.70 | 1.873 / 1.640 | -0.398 | 34 |
+| ff_1p32V_85C | 255.6 | 7.25 | 1.938 | 17.35 | 2.061 / 1.850 | -0.247 | 14 |
+| tt_1p08V_27C | 239.4 | 5.08 | 1.551 | -1.10 | 2.400 / 2.101 | 0.559 | 33 |
+| tt_1p32V_27C | 241.9 | 5.55 | 1.571 | 1.23 | 2.393 / 2.125 | -0.383 | 30 |
+| tt_1p20V_0C | 222.6 | 5.41 | 1.451 | -7.10 | 2.365 / 2.076 | 0.282 | 39 |
+| tt_1p20V_85C | 282.7 | 6.37 | 1.831 | 13.73 | 2.465 / 2.201 | 0.544 | 18 |
+| ss_1p08V_0C_bcs | 222.8 | 4.26 | 1.681 | 1.14 | 1.885 / 1.636 | -0.582 | 30 |
+| ff_1p32V_85C_wcs | 281.3 | 4.98 | 1.601 | 8.59 | 3.053 / 2.789 | 0.282 | 23 |
 
-```
-X=ss_1p08V_85C,ff_1p08V_85C,ff_1p32V_0C,tt_1p08V_27C,tt_1p32V_27C,ss_1p08V_0C_bcs,ff_1p32V_85C_wcs
-signoff sim bench/crossings.toml dc ac loop psrr noise settle step biasstart supply --corner $X --samples 0 -j 7
-signoff sim bench/crossings.toml compos --corner $X --samples 0 -j 7
-signoff sim bench/crossings.toml loop supply --corner $X --samples 0 -j 8      # after the mends below
-```
+## Misses and thin margins
 
-Run on 2026-12-25 on the design as it stands (the first line 16 min on 8 cores, the second 3 min on 7). The
-comparator's sign-off rows all take mismatch samples, so the crossings configuration adds two nominal rows on the
-same figures (`crossing_comp_trip`, `crossing_comp_kick`).
+- **function at ff_1p08V_0C: 198.17 mV against 200** (and 200.08 mV at ff_1p32V_0C, 0.04 % of margin). The
+  triode pair's Rt is lowest at fast and cold. This is the design review's G1, which the change of Rt answers.
+- **bias_startup at ff_1p08V_85C: 9.50 us of 10** on the 1 us ramp, 5.0 % of margin (G5).
+- **psrr_stretch at ss_1p08V_0C_bcs: 33.44 dB against 34**, a stretch row, which gates nothing.
+- **raw_settle at ff_1p08V_85C: 1 cycle** against its limit of 0: the raw-offset window starts one cycle after
+  the DAC has settled to 1/4 LSB.
+- Between 5 and 10 %: `noise_codes` 18.50 pA/rtHz at ss_1p08V_0C_bcs, code 60 (7.5 %), `cal_cycles` 59 of 64 at
+  every end (7.8 %, set by the logic's timing), `linearity_codes` 1.377 % FS at ss_1p08V_0C, code 3 (8.2 %, a
+  sign-off corner).
+- Every other row keeps at least 13 % of its limit at every end. The state checks read at most 0.018 mV (`vbp`
+  creeping by 17 uV in 20 us at ff_1p08V_85C), and `slot_settle`, now timed at the comparator's gates, is
+  longest with the `wcs` passives at ff_1p32V_85C_wcs, 3.05 us of 4.
 
-## Results
-
-Worst crossing of each row, with the range over the seven crossings (the rows' own `at` sweeps included).
-
-| row | figure | worst crossing | value | range over the crossings | limit | verdict |
-|---|---|---|---|---|---|---|
-| linearity | `dc.lin_pct_fs` | ff_1p08V_85C | 0.3925 % FS | 0.2085 to 0.3925 (7 runs) | at most 1.5 | met |
-| psrr | `psrr.psrr_db` | ss_1p08V_0C_bcs | 34.08 dB | 34.09 to 36.98 (7 runs) | at least 24 | met |
-| bandwidth | `ac.bw_khz` | ss_1p08V_85C iin_ua=20 | 249.8 kHz | 249.8 to 624.4 (14 runs) | at least 200 | met |
-| noise | `noise.in_pa_rthz` | ss_1p08V_0C_bcs | 14.62 pA/rtHz | 12.32 to 14.62 (7 runs) | at most 20 | met |
-| supply_current | `supply.idd_ua` | ff_1p32V_0C | 67.07 uA | 53.12 to 67.07 (7 runs) | at most 100 | met |
-| phase_margin | `loop.pm_deg` | ff_1p08V_85C iin_ua=1 | 77.51 deg | 77.51 to 89 (14 runs) | at least 50 | met |
-| bias_startup | `biasstart.start_us` | ff_1p08V_85C ramp_us=1 | 6.939 us | 0 to 6.939 (14 runs) | at most 10 | met |
-| linearity_stretch | `dc.lin_pct_fs` | ff_1p08V_85C | 0.3925 % FS | 0.2085 to 0.3925 (7 runs) | at most 0.5 | met |
-| psrr_stretch | `psrr.psrr_db` | ss_1p08V_0C_bcs | 34.08 dB | 34.09 to 36.98 (7 runs) | at least 34 | met |
-| pd_follow | `psrr.pd_follow` | ss_1p08V_85C | 0.01757 | 0.006841 to 0.01757 (7 runs) | at most 0.15 | met |
-| dac_droop | `dc.dac_droop_lsb` | ff_1p32V_85C_wcs | 0.0321 LSB | 0.01624 to 0.0321 (7 runs) | at most 0.25 | met |
-| dark_mid | `dc.dark_mid_lsb` | ff_1p08V_85C | 15.49 LSB | -2.729 to 15.49 (7 runs) | at least -20, at most 20 | met |
-| lsb | `dc.lsb_mv` | ff_1p08V_85C | 1.91 mV | 1.53 to 1.91 (7 runs) | at most 2.5 | met |
-| ibias_end | `biasstart.ibias_end_ua` | ss_1p08V_85C ramp_us=100 | 10.36 uA | 10.36 to 14.68 (14 runs) | at least 5.1 | met |
-| bias_supply_sens | `biasstart.vdd_sens_pct` | ff_1p32V_85C_wcs ramp_us=1 | 0.0858 %/% | 0.07175 to 0.0858 (7 runs) | at most 0.1 | met |
-| startup_end | `biasstart.startup_end_na` | ff_1p32V_85C_wcs ramp_us=1 | 64 nA | 19.32 to 64 (14 runs) | at most 103 | met |
-| bandwidth_dark | `ac.bw_khz` | ss_1p08V_85C code=0 iin_ua=0 | 324.8 kHz | 324.8 to 621.9 (14 runs) | at least 200 | met |
-| phase_margin_dark | `loop.pm_deg` | ff_1p32V_0C code=0 iin_ua=0 | 70.39 deg | 70.39 to 81.84 (14 runs) | at least 50 | met |
-| step_overshoot | `step.overshoot_pct` | ss_1p08V_85C code=0 | 0.1394 % | 0 to 0.1394 (14 runs) | at most 10 | met |
-| step_settle | `step.settle_us` | ss_1p08V_85C code=0 | 1.879 us | 1.048 to 1.879 (14 runs) | at most 4 | met |
-| slot_settle | `settle.settle_us` | ss_1p08V_85C code=0 | 2.495 us | 1.447 to 2.495 (14 runs) | at most 4 | met |
-| slot_settle_hot | `settle.settle_us` | ss_1p08V_85C code=0 temp=85 | 2.495 us | 1.612 to 2.495 (14 runs) | at most 4 | met |
-| rin | `ac.rin_ohm` | ff_1p32V_85C_wcs iin_ua=1 | 179.9 Ohm | 34.35 to 179.9 (26 runs) | at most 500 | met |
-| node_margin | `loop.pm_deg` | ff_1p32V_0C iin_ua=1 probe=1 | 84.04 deg | 84.04 to 89.32 (14 runs) | at least 50 | met |
-| node_margin_dark | `loop.pm_deg` | ff_1p32V_0C code=0 iin_ua=0 probe=1 | 76.33 deg | 76.33 to 87.11 (14 runs) | at least 50 | met |
-| node_margin_codes | `loop.pm_deg` | ff_1p32V_0C code=60 iin_ua=20 probe=1 | 87.98 deg | 87.98 to 89.44 (7 runs) | at least 50 | met |
-| linearity_codes | `dc.lin_pct_fs` | ff_1p32V_85C_wcs code=3 | 1.274 % FS | 0.4715 to 1.274 (14 runs) | at most 1.5 | met |
-| psrr_codes | `psrr.psrr_db` | ss_1p08V_0C_bcs code=60 | 33.43 dB | 33.43 to 38.3 (14 runs) | at least 24 | met |
-| noise_codes | `noise.in_pa_rthz` | ss_1p08V_0C_bcs code=60 | 20.01 pA/rtHz | 10.19 to 20.01 (14 runs) | at most 20 | missed |
-| phase_margin_codes | `loop.pm_deg` | ff_1p32V_0C code=3 iin_ua=20 | 84.27 deg | 84.27 to 91.74 (14 runs) | at least 50 | met |
-
-Comparator, `compos` on nominal devices (`signoff sim bench/crossings.toml compos`, second command):
-
-| crossing | trip point, mV (±1.7) | kick_diff_mv (0.5) | tdec_ns | xwin_v |
-|---|---|---|---|---|
-| ss_1p08V_85C | -0.01 | 0.089 | 55 | 1.073 |
-| ff_1p08V_85C | 0.42 | 0.259 | 73 | 1.053 |
-| ff_1p32V_0C | 0.56 | 0.254 | 45 | 1.316 |
-| tt_1p08V_27C | 0.08 | 0.143 | 46 | 1.077 |
-| tt_1p32V_27C | 0.32 | 0.177 | 45 | 1.317 |
-| ss_1p08V_0C_bcs | 0.35 | 0.162 | 44 | 1.078 |
-| ff_1p32V_85C_wcs | -0.13 | 0.194 | 75 | 1.294 |
-
-## Misses
-
-- **noise_codes at ss_1p08V_0C_bcs, code 60: 20.008 pA/rtHz against 20** (met since the DAC's sixteen reference
-  diodes: 18.50, above). 0.04% over, at the slow corner with the
-  passives at their `bcs` end; the same corner with `wcs` passives (ss_1p08V_0C, sign-off) reads less, and
-  which passive moves it was not analysed. The row has its three recorded attempts (`doc/notes/noise-codes.md`) and is
-  met at the sign-off corners; no fourth attempt was made here. The case stood in `signoff/pending`
-  (`noise_codes_crossing`) until the DAC change, because `at` cannot set the passives' corner of a row.
-- `psrr_stretch` (a stretch row, at least 34 dB) holds with 0.08 dB to spare at the same crossing.
-- `bandwidth` is lowest at ss_1p08V_85C, 20 uA: 249.8 kHz against 200. A run of the same command before the
-  comparator's last changes read 276 kHz there; the comparator, which hangs on vout, is the only change between
-  the two.
+The rows with less than 5 % at an end, for CI at that end (`at = {vdd = ..., temp = ...}` on the sign-off corner
+of the same process, reading an `_end` bench): `function` at ff/1.08 V/0 °C and ff/1.32 V/0 °C, and
+`bias_startup` at ff/1.08 V/85 °C.
 
 ## Mended on the way
 
-- **loop at ss_1p08V_0C_bcs, 20 uA, both probes: no value.** The operating point did not converge (gmin and
-  source stepping failed, every node NaN). The bench now starts the comparator's SR latch from one of its two
-  states (`.nodeset`), and every loop row is met at every crossing (the `loop` rows above come from
-  `signoff sim bench/crossings.toml loop`, rerun after the mend).
-- **supply at ss_1p08V_85C: no value.** 'Timestep too small' 36 ns after the first strobe, in the comparator's
-  regeneration, the stop that `compos` met (`doc/notes/comparator.md`). The bench now sets the same step control
-  (`chgtol=1e-16 trtol=1`); `supply_current` above is from the rerun.
-- The start-up branch turns off at every crossing (`startup_end` at most 64 nA, the four-device pull-up's own
-  current) and the bias's supply sensitivity stays at most 0.086 %/%.
+- **loop at ss_1p08V_0C_bcs, 20 uA, both probes: no value** (an earlier run). The operating point did not
+  converge (gmin and source stepping failed, every node NaN). The bench starts the comparator's SR latch from one
+  of its two states (`.nodeset`), and every loop row has since been met at every crossing.
+- **supply at ss_1p08V_85C: no value** (an earlier run). 'Timestep too small' 36 ns after the first strobe, in
+  the comparator's regeneration, the stop that `compos` met (`doc/notes/comparator.md`). The bench sets the same
+  step control (`chgtol=1e-16 trtol=1`). At ff_1p08V_85C it still takes 221 s against 30 to 50 s elsewhere.
+- **noise_codes at ss_1p08V_0C_bcs, code 60: 20.008 pA/rtHz against 20** (an earlier run, three recorded
+  attempts in `doc/notes/noise-codes.md`). Met since the DAC's sixteen reference diodes divided the reference's
+  noise gain at code 60 by four, 18.50 pA/rtHz in the run above.
+- **Rows held at one end repeated at every corner named.** `signoff sim signoff/transresistor.toml frontend
+  --corner tt_1p20V_27C` also ran `dac_settle_hot` and `raw_settle_hot` at tt with temp 85, because `--corner`
+  replaces each row's corners. At the crossings that would have run the whole circuit twice at every end. Those
+  rows now read `frontend_end` and `settle_end`.
