@@ -68,3 +68,43 @@ to its last file written:
 The frontend runs with all four blocks extracted took no longer a run than the 43 of the earlier run (74 s
 against 100 s on average, on a machine less loaded), so the 21 new runs cost about 1600 CPU s and the whole CI
 stayed under 20 minutes.
+
+## Benches at the product's cadence and states
+
+Three changes bear on the CI time. Each was measured in scratch runs of the benches named, with all four blocks
+extracted and three runs side by side on a machine that other work shared, so a run took about 0.6 of its time in
+the CI run of c8d2bee (45.9 s against 74 s for a frontend run).
+
+- `compos` finds the trip point by a binary search of seven strobes at the logic's cadence (40 us) in place of a
+  ramp through 36 strobes at 1 MHz (44 us): 22.3 s a run against 75.6 s, 668 CPU s against 2267 over the 30
+  runs of the comparator's rows (`doc/notes/comparator.md`).
+- The frontend's mismatch runs stop at the photocurrent step (70 us in place of 90 us). Ten samples at
+  tt_1p20V_27C took 40.6 s a run against 45.9 s, 11.5 % less, with every figure but the span the same to its
+  last digit. The last 20 us hold only 14 % of the record's time points: the power-up, the DAC's settling and
+  the search, which every offset row reads, cost the rest.
+- Each fixture bench checks its operating point once a corner (`doc/notes/fixture-state.md`): 24 runs of 4.5 to
+  14 s, about 170 CPU s.
+
+### Estimate of the whole CI
+
+The transresistor benches from the CPU seconds of the CI run of c8d2bee, with the changes above scaled by the
+ratios measured. The rest was measured here with `signoff run CONFIG --only spec` (or `drc,lvs,pex`, or
+`faults`) on `-j 3`, and is scaled by the load factor of 1.6:
+
+| part | runs | c8d2bee, CPU s | measured here, CPU s | estimate in CI, CPU s |
+|---|---|---|---|---|
+| frontend | 64 (4 nominal, 60 with mismatch) | 4758 | | 4230 |
+| compos | 30 | 1954 | 668 | 580 |
+| state checks | 24 | | 170 | 270 |
+| psrr, step, biasstart, dc, model, settle, loop, flow, supply, ac, noise, logic | 98 | 1343 | | 1343 |
+| rows of the four analog configurations (`comp` now searched: 166 of them) | | | 662 | 1060 |
+| DRC, LVS and extraction of the four blocks, in both configurations | | | about 115 | 185 |
+| faults, seven (`comp_shields` 210 measured, the others from their runs' costs) | | | about 520 | 830 |
+| sum | | | | 8500 |
+
+The rows still to come add to it: 10 to 20 `dc` runs (about 20 s each in CI) and 10 to 20 `biasstart` runs
+(about 31 s each) for the span and the start-up at the ends, 510 to 1020 CPU s, and block benches of the model,
+a few hundred CPU s if they cost what `model` does (50 s a corner). The whole is then about 9,300 to 9,800 CPU s,
+under 11,000. That leaves 1,200 to 1,700 CPU s, short of the power-down and second-range rows as first drawn
+(about 1,100 and 1,400): the frontend's shorter mismatch runs save about 530 CPU s, where the plan counted on
+stopping at 66 us to save more, because the time goes into the power-up and the search.

@@ -48,8 +48,8 @@ Cost of the first run: 654 runs, 7,680 CPU s, 43 minutes on `-j 3` with other wo
 
 ## First run (before the change of Rt, vref and the bias's start-up)
 
-`make crossings` at commit a270c91, on the design of 1000eb6 with the benches of this note's commit: the state
-checks, `compos` by a binary search, `slot_settle` at the comparator's gates. Every row's worst end over the
+`make crossings` at commit a270c91: the design of 1000eb6, with the state checks, `compos` by a binary search
+and `slot_settle` at the comparator's gates. Every row's worst end over the
 fourteen corners, with its margin as a share of the limit (a limit of 0 has none):
 
 | row | figure | limit | worst value | worst end | margin | range | |
