@@ -13,6 +13,15 @@ vsup vsrc 0 dc {vdd} ac 0
 .control
 set num_threads=1
 
+* STATE CHECK
+* The operating point at 10 uA against a 20 us transient from it with the light held (bench/state.spice). reset
+* then restores the record's photocurrent.
+alter vctl dc = 10
+alter @vctl[pwl] = [ 0 10 2e-5 10 ]
+set state_nodes = ( iin vout xtop.y xtop.amp xtop.vbp xtop.vbd xtop.ibdac )
+.include $ROOT/bench/state.spice
+reset
+
 * TRANSFER AT 10 UA
 alter vctl dc = 10
 ac dec 20 1k 3meg

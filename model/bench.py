@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -279,6 +280,18 @@ def gain_error_pct(transistors, behavioural):
     return abs(behavioural - transistors) / abs(transistors) * 100
 
 
+def state_of(log):
+    """Largest node difference, in mV, between model_top's operating point and the transient from it."""
+    found = re.findall(r"^state_mv\s*=\s*(\S+)", Path(log).read_text(errors="replace"), re.M)
+    _check(len(found) == 1, f"{log}: {len(found)} state_mv lines where the state check prints one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{log}: state_mv '{found[0]}' is no number") from None
+    _check(math.isfinite(value), f"{log}: state_mv is {value}")
+    return value
+
+
 def main():
     run_dir, header, netlist, corner = _environment()
 
@@ -301,6 +314,7 @@ def main():
     write_record(run_dir / "record.spice", segments, time, current)
     spice.write_deck(TOP, header, netlist, run_dir / "model_top.sp")
     spice.run(run_dir / "model_top.sp", run_dir / "model_top.log")
+    state_mv = state_of(run_dir / "model_top.log")
     ac = spice.read(run_dir / "model_ac.raw", ["frequency", "zt"], complex_ok=True, min_points=20)
     supply = spice.read(run_dir / "model_supply.raw", ["frequency", "hs"], complex_ok=True, min_points=20)
     noise = spice.read(run_dir / "model_noise.raw", ["frequency", "inoise"], min_points=10)
@@ -331,6 +345,7 @@ def main():
         ("track_err_pct", max(tracking.values())),
         *((f"track_err_{name}_pct", error) for name, error in tracking.items()),
         ("cal_code", searched.code),
+        ("state_mv", state_mv),
         ("rt_10u_err_pct", gain_error_pct(coupling_quality["transistor_rt_10u_ohm"],
                                           float(model.slope(AC_CURRENT)))),
         ("gain_kohm", model.gain() / 1e3),

@@ -197,3 +197,27 @@ def test_bench_outside_signoff_fails():
     assert done.returncode != 0
     assert done.stdout == ""
     assert "SIGNOFF_DIR" in done.stderr
+
+
+# STATE CHECK OF THE WHOLE-CIRCUIT DECK
+
+def test_top_deck_checks_its_state():
+    lines = spice.flatten(ROOT / "bench" / "model_top.spice")
+    assert any(line.startswith("set state_nodes") for line in lines)
+    assert 'echo "state_mv = $&state_mv"' in lines
+
+
+def test_state_is_read_from_the_log(tmp_path):
+    log = tmp_path / "model_top.log"
+    log.write_text("state: v(vout) 0.2 V at the operating point, 0.2 V after 20 us\nstate_mv = 0.75\n")
+    assert bench.state_of(log) == pytest.approx(0.75)
+    log.write_text("state_mv = 12.5\n")
+    assert bench.state_of(log) == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("text", ["", "state_mv = nan\n", "state_mv = abc\n", "state_mv = 1\nstate_mv = 2\n"])
+def test_state_missing_or_garbled_fails(tmp_path, text):
+    log = tmp_path / "model_top.log"
+    log.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.state_of(log)
