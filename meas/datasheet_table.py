@@ -29,8 +29,17 @@ def rows_of(config):
     return rows + cfg.get("spec", [])
 
 
-def values_of(path):
-    """{row: [(where, value)]} of one run."""
+def values_of(*paths):
+    """{row: [(where, value)]} of one run, or of several runs taken together (the sign-off corners of a whole
+    run beside the crossings of the ranges)."""
+    out = {}
+    for path in paths:
+        for row, pairs in _values_of(path).items():
+            out.setdefault(row, []).extend(pairs)
+    return out
+
+
+def _values_of(path):
     out = {}
     with open(path, newline="") as f:
         for line in csv.DictReader(f):
@@ -93,15 +102,17 @@ def table(config, runs, drawn=DRAWN):
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("config", help="sign-off configuration, for the rows and their limits")
-    p.add_argument("runs", nargs="+", metavar="LABEL=VALUES_CSV", help="a run's label and its spec/values.csv")
+    p.add_argument("runs", nargs="+", metavar="LABEL=VALUES_CSV[+VALUES_CSV]",
+                   help="a column's label and the spec/values.csv of its run, or of several runs joined by +")
     p.add_argument("--drawn", default=DRAWN, help=f"what the other benches simulate (default: {DRAWN})")
     args = p.parse_args(argv)
     runs = []
     for item in args.runs:
-        label, sep, path = item.partition("=")
-        if not sep or not Path(path).is_file():
-            sys.exit(f"'{item}': expected LABEL=PATH to an existing values.csv")
-        runs.append((label, values_of(path)))
+        label, sep, joined = item.partition("=")
+        paths = joined.split("+")
+        if not sep or not all(Path(path).is_file() for path in paths):
+            sys.exit(f"'{item}': expected LABEL=PATH to an existing values.csv, or several joined by +")
+        runs.append((label, values_of(*paths)))
     print(table(args.config, runs, args.drawn))
     return 0
 

@@ -64,3 +64,26 @@ def test_a_value_that_is_no_number_fails(tmp_path):
     (tmp_path / "values.csv").write_text(VALUES.replace("12.8", "12.8x"))
     with pytest.raises(SystemExit, match="no number"):
         values_of(tmp_path / "values.csv")
+
+
+CROSSINGS = """row,where,value,unit,netlist
+span,ff_1p08V_0C,214.2,mV,schematic
+span,ss_1p08V_85C,331.0,mV,schematic
+"""
+
+
+def test_runs_joined_widen_least_and_greatest(tmp_path):
+    (tmp_path / "values.csv").write_text(VALUES)
+    (tmp_path / "crossings.csv").write_text(CROSSINGS)
+    for order in ((tmp_path / "values.csv", tmp_path / "crossings.csv"),
+                  (tmp_path / "crossings.csv", tmp_path / "values.csv")):
+        values = values_of(*order)
+        assert spread(values["span"]) == ("214.2", "240.5", "331")
+        assert spread(values["gain"]) == ("11.9", "11.9 to 12.1", "12.8")
+
+
+def test_a_joined_run_that_is_missing_fails(tmp_path):
+    from meas.datasheet_table import main
+    (tmp_path / "values.csv").write_text(VALUES)
+    with pytest.raises(SystemExit, match="several joined"):
+        main(["config.toml", f"run={tmp_path / 'values.csv'}+{tmp_path / 'nothing.csv'}"])
