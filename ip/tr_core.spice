@@ -16,14 +16,14 @@ Xmpa amp vbp vdd vdd sg13_lv_pmos w=4u l=32u ng=1      ; load 0.45 uA; gain gm/g
 Xcc amp vss cap_cmim w=44u l=44u                       ; 3 pF: dominant pole of this loop, ~450 kHz crossing at every current
 
 * OUTPUT BRANCH
-Xm4a d4 g4 vss vss sg13_lv_nmos w=10u l=8u ng=2         ; triode pair, half A: W/L 2.5 (both halves) at Vd ~70 mV sets Rt ~12 kOhm
-Xm4b d4 g4 vss vss sg13_lv_nmos w=10u l=8u ng=2         ; triode pair, half B: a quad with A, two 5 um fingers each; L 8 for flicker
+Xm4a d4 g4 vss vss sg13_lv_nmos w=8.7u l=8u ng=2        ; triode pair, half A: W/L 2.17 (both halves) at Vd ~70 mV sets Rt ~13.5 kOhm
+Xm4b d4 g4 vss vss sg13_lv_nmos w=8.7u l=8u ng=2        ; triode pair, half B: a quad with A; 4.35 um fingers keep 5 % of span at ff 0 C
 Xmcs y vbd d4 vss sg13_lv_nmos w=80u l=6u ng=8         ; feedback device at ~1 uA: vbd's diode is 9x denser, so d4 sits ~70 mV below
 Xmpb y vbp vdd vdd sg13_lv_pmos w=12u l=48u ng=1       ; feedback branch Ib 1 uA; 576 um^2, its noise reaches the input 1:1
-Xmp3 y m vdd vdd sg13_lv_pmos w=2.4u l=18u ng=1        ; I_in/120 into y: cancels the drain-induced drift of Mcs's VGS
+Xmp3 y m vdd vdd sg13_lv_pmos w=1.8u l=18u ng=1        ; I_in/160 into y: cancels the drain-induced drift of Mcs's VGS
 
 * FOLLOWER
-Xmf vdd g4 vout vss sg13_lv_nmos w=30u l=8u ng=6       ; the pair's type, L and 5 um finger, so its VT cancels; weak inversion at 2 uA
+Xmf vdd g4 vout vss sg13_lv_nmos w=26.1u l=8u ng=6     ; the pair's type, L and 4.35 um finger, so its VT cancels; weak inversion at 2 uA
 Xmfs vout snk vss vss sg13_lv_nmos w=8u l=40u ng=1     ; sink 2 uA; low gm/I for noise, in triode at the lowest dark codes
 Xmsd snk snk vss vss sg13_lv_nmos w=8u l=40u ng=1      ; sink diode: a line of its own, so the sink's Cgd kicks no shared line
 Xmps snk vbp vdd vdd sg13_lv_pmos w=18u l=32u ng=2     ; sink leg 2 uA from vbp

@@ -37,20 +37,26 @@ loads = (
     + fingers(2, "pmos", 13.0, 32.0, "vdd", "fix", "vbp", "Xmpf")
     + fingers(2, "pmos", 9.0, 32.0, "vdd", "snk", "vbp", "Xmps")
     + fingers(1, "pmos", 4.0, 32.0, "vdd", "amp", "vbp", "Xmpa")
-    + fingers(1, "pmos", 2.4, 18.0, "vdd", "y", "m", "Xmp3")
+    + fingers(1, "pmos", 1.8, 18.0, "vdd", "y", "m", "Xmp3")
 )
 
-# The triode pair is a quad across the two lower rows: A B over B A, each half two 5 um fingers, dummies outside.
-PAIR = dict(w=5.0, l=8.0)
+# The triode pair is a quad across the two lower rows: A B over B A, each half two 4.35 um fingers. The follower's six
+# fingers, of the pair's W and L, stand beside the quad, three in each row, so its VT is the pair's own and it serves
+# as the quad's right-hand dummy.
+PAIR = dict(w=4.35, l=8.0)
 pair_a = finger("nmos", PAIR["w"], PAIR["l"], "vss", "d4", "g4", "Xm4a")
 pair_b = finger("nmos", PAIR["w"], PAIR["l"], "vss", "d4", "g4", "Xm4b")
+follower = fingers(3, "nmos", 4.35, 8.0, "vout", "vdd", "g4", "Xmf")  # the pair's W and L
 upper = (
-    [dummy("nmos", PAIR["w"], PAIR["l"]), pair_a, pair_b, dummy("nmos", PAIR["w"], PAIR["l"])]
+    [dummy("nmos", PAIR["w"], PAIR["l"]), pair_a, pair_b]
+    + follower
+    + [dummy("nmos", PAIR["w"], PAIR["l"])]
     + fingers(8, "nmos", 10.0, 6.0, "d4", "y", "vbd", "Xmcs")
-    + fingers(6, "nmos", 5.0, 8.0, "vout", "vdd", "g4", "Xmf")
 )
 lower = (
-    [dummy("nmos", PAIR["w"], PAIR["l"]), pair_b, pair_a, dummy("nmos", PAIR["w"], PAIR["l"])]
+    [dummy("nmos", PAIR["w"], PAIR["l"]), pair_b, pair_a]
+    + follower
+    + [dummy("nmos", PAIR["w"], PAIR["l"])]
     + interleave(
         fingers(4, "nmos", 12.0, 8.0, "vss", "iin", "fix", "Xmfix"),
         fingers(4, "nmos", 12.0, 8.0, "vss", "fix", "fix", "Xmfd"),

@@ -7,13 +7,15 @@ one Metal3 spine left of the rows. The 3 pF compensation capacitor sits right of
 `amp` and `vss` spines on Metal4. Substrate ties run in lines above and below the NMOS rows, n-well ties above
 each PMOS row.
 
-- The triode pair is a quad across the two NMOS rows: A B over B A, two 5 um fingers per half, with a dummy on
-  each side in both rows. The mirror is 16 fingers in the order ABBA ABBA ABBA ABBA with a dummy at each end.
+- The triode pair is a quad across the two NMOS rows: A B over B A, two 4.35 um fingers per half. The follower's
+  six fingers, of the pair's W and L, stand right of the quad, three in each row, so the follower's VT is taken
+  beside the pair's and its fingers are the quad's right-hand neighbours in both rows. A dummy closes each side.
+  The mirror is 16 fingers in the order ABBA ABBA ABBA ABBA with a dummy at each end.
 - `make gds` writes `build/gds/tr_core.gds` (never committed); `make layout-png` draws `doc/tr_core_layout.png`
   from it.
-- `signoff run signoff/tr_core.toml` (2026-12-25): kit DRC clean, LVS match, capacitance extraction, and the
-  block's own rows on the extracted netlist (bench `bench/core.spice`, the bias as its schematic): SIGNOFF PASS,
-  31053 um^2.
+- `signoff run signoff/tr_core.toml`: kit DRC clean, LVS match, capacitance extraction, and the block's own rows
+  on the extracted netlist (bench `bench/core.spice`, the bias as its schematic): SIGNOFF PASS, 31697 um^2 (31053
+  with 5 um pair fingers and the follower at the far end of the upper row).
 
 ## Design failures
 
