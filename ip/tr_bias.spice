@@ -9,18 +9,19 @@ Xc2 gp vcn n2 vss sg13_lv_nmos w=20u l=1u ng=2          ; NMOS cascode, VDS(Xn2)
 Xp2 gp gp vdd vdd sg13_lv_pmos w=24u l=16u ng=2         ; PMOS diode, W/L 1.5: VSG 0.58 V at ss leaves gp room for Xc2
 Xp1 p1 gp vdd vdd sg13_lv_pmos w=24u l=16u ng=2         ; mirror, 1:1
 Xpc1 gn vcp p1 vdd sg13_lv_pmos w=12u l=1u ng=2         ; PMOS cascode, VSD(Xp1) ~0.25 V from vcp
-* R: 8 rsil segments of 0.5 x 252 um (~3.5 kOhm each at 7 ohm/sq), drawn as one serpentine.
-Xr1 rb r1 vss rsil w=0.5u l=252u
-Xr2 r1 r2 vss rsil w=0.5u l=252u
-Xr3 r2 r3 vss rsil w=0.5u l=252u
-Xr4 r3 r4 vss rsil w=0.5u l=252u
-Xr5 r4 r5 vss rsil w=0.5u l=252u
-Xr6 r5 r6 vss rsil w=0.5u l=252u
-Xr7 r6 r7 vss rsil w=0.5u l=252u
-Xr8 r7 vss vss rsil w=0.5u l=252u
+* R: 9 rsil segments of 0.5 x 224 um (~3.1 kOhm each at 7 ohm/sq), drawn as one serpentine.
+Xr1 rb r1 vss rsil w=0.5u l=224u
+Xr2 r1 r2 vss rsil w=0.5u l=224u
+Xr3 r2 r3 vss rsil w=0.5u l=224u
+Xr4 r3 r4 vss rsil w=0.5u l=224u
+Xr5 r4 r5 vss rsil w=0.5u l=224u
+Xr6 r5 r6 vss rsil w=0.5u l=224u
+Xr7 r6 r7 vss rsil w=0.5u l=224u
+Xr8 r7 r8 vss rsil w=0.5u l=224u
+Xr9 r8 vss vss rsil w=0.5u l=224u
 
 * CASCODE GATES
-Xl6 vcn gp vdd vdd sg13_lv_pmos w=6u l=32u ng=1         ; 0.33 uA
+Xl6 vcn gp vdd vdd sg13_lv_pmos w=3u l=16u ng=1         ; 0.33 uA; L 16, so its channel charge pulls vcn less below vss as gp falls
 Xtn vcn vcn tn vss sg13_lv_nmos w=2.5u l=1u ng=1        ; replica of Xc2 at 1/8 of its current
 Xbn2 tn tn vss vss sg13_lv_nmos w=5u l=40u ng=1         ; sets Xn2's drain: 0.3 V at ss, 0.17 V at ff
 Xsk vcp vbd vss vss sg13_lv_nmos w=4u l=12u ng=1        ; 0.17 uA; gate on vbd, which rises during start-up while gn is still low
@@ -37,6 +38,9 @@ Xsp4 su vss su3 vdd sg13_lv_pmos w=0.15u l=40u ng=1
 Xss su gn vsu vss sg13_lv_nmos w=0.5u l=3u ng=1         ; sense: holds su near vss once gn is up
 Xsi gp su vsu vss sg13_lv_nmos w=0.5u l=1u ng=1         ; injection into the PMOS gate line
 Xsc vcp su vsu vss sg13_lv_nmos w=0.3u l=2u ng=1        ; injection into the PMOS cascode gate
+* The pull-up's long gates take about 2 us to charge at ff/1.08 V/85 C before su rises. A small cap from vdd
+* lifts su with the supply ramp, so the injection starts with VDD.
+Xck su vdd cap_cmim w=5u l=5u                           ; 37 fF, about the rest of su's load
 * Precharge vbn up to about vcn - VT with a follower, because its leg alone slews Xl2's wide gate at 0.9 uA.
 * In operation vcn - vbn is 0.04-0.21 V, below the follower's threshold, and it leaks under 10 nA.
 Xpre vdd vcn vbn vss sg13_lv_nmos w=2u l=0.5u ng=1
