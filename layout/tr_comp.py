@@ -34,9 +34,18 @@ def mirror_finger(f):
     return dict(f, left=mirrored(f["right"]), right=mirrored(f["left"]), gate=mirrored(f["gate"]))
 
 
+def translate_finger(f):
+    return dict(f, left=mirrored(f["left"]), right=mirrored(f["right"]), gate=mirrored(f["gate"]))
+
+
+# The latch and reset twins keep one orientation: the right twin takes the mirrored place but not the mirrored
+# source-drain order, so a tilt of the source and drain implants acts on both twins alike.
+TRANSLATED = {"Xm3", "Xm5", "Xs1", "Xs3"}
+
+
 # FLOORPLAN: rows bottom to top, each as its left half (outer edge first) and the devices on the axis. The right
-# half is drawn as the left half's mirror, so the regeneration, reset and output devices of the two sides face
-# each other across the axis and see the same wiring. A dummy on each side of the clock inverter and the tail
+# half is drawn in the mirrored places, so the regeneration, reset and output devices of the two sides face each
+# other across the axis and see the same wiring. A dummy on each side of the clock inverter and the tail
 # keeps their drains away from the innermost xp and xn fingers: 0.3 fF more from ck_b to xn than to xp moved
 # the trip point by 0.7 mV at tt.
 NMOS_ROW = dict(
@@ -126,7 +135,8 @@ def place_row(row):
         size = shape_of(f["kind"], f["w"], f["l"])["width"]
         edge -= GAP + size
         placed.insert(0, (f, edge))
-        placed.append((mirror_finger(f), -edge - size))
+        twin = translate_finger(f) if f["name"] in TRANSLATED else mirror_finger(f)
+        placed.append((twin, -edge - size))
     return placed
 
 

@@ -2,9 +2,11 @@
 
 The comparator is drawn as four rows of single-finger kit PCells about a vertical axis, bottom to top: the NMOS
 row, the small PMOS row, and the input pair in two rows. Each row is given as its left half and the devices on the
-axis, and the right half is the left half's mirror with every p and n net exchanged. The latch side of `xp` (M3, M5,
+axis, and the right half takes the mirrored places with every p and n net exchanged. The latch side of `xp` (M3, M5,
 the reset switches of `dp` and `xp`, the output inverter of `xp` and the NAND that drives `outn`) therefore faces
-its `xn` twin across the axis. The pair is ABBA over BAAB in 4 um fingers with a dummy at each row end, and the
+its `xn` twin across the axis. The regeneration and reset twins (Xm3 and Xm4, Xm5 and Xm6, Xs1 to Xs4) keep one
+orientation: the right twin is a translated copy, with its source on the same side as the left one's, so a tilt
+of the source and drain implants acts on both alike. The other devices right of the axis are mirrored. The pair is ABBA over BAAB in 4 um fingers with a dummy at each row end, and the
 fingers right of the axis are flipped, so both halves of each device face each other too.
 
 Wiring follows the core. Drains and sources rise on Metal1 to Metal2 tracks above their row, gates fall to tracks
@@ -49,6 +51,10 @@ narrower ramp.
 
 `signoff run signoff/tr_comp.toml` passes: kit DRC clean, LVS match, capacitance extraction, the row on the
 extracted netlist, and the planted fault. The drawn area is 26271 um2.
+
+With the twins translated instead of mirrored, the same run gives `comp_offset_alone` 0.70868 mV sigma over the
+ten samples at tt and `comp_trip_alone` 0.0122 to 0.0181 mV over the three corners, against 0.70869 mV and 0.0122 to
+0.0181 mV with the mirrored twins (both runs on the same commit, extracted). The area is unchanged.
 
 | corner | trip, schematic | trip, extracted | decision, schematic | decision, extracted |
 |---|---|---|---|---|
