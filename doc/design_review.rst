@@ -1,8 +1,8 @@
 Design review
 =============
 
-Every fault found in the reviews of the plan, of the first whole circuit, of the core-loop change and of the
-specification as built, with the fix and the test or run that covers it. A row named in the last column is a sign-off row of
+Every fault found in the reviews of the plan, of the first whole circuit, of the core-loop change, of the
+specification as built, of the drawn front end and of the plans beyond the specification, with the fix and the test or run that covers it. A row named in the last column is a sign-off row of
 ``signoff/transresistor.toml`` (or of the drawn blocks' own configurations); its figures at every corner are in the
 README's results table, and what is still unmet stands in ``signoff/pending``. Severity: *serious* breaks a binding
 row or the technique, *moderate* costs margin or hides a fault, *minor* is style or bookkeeping.
@@ -263,3 +263,142 @@ Review of the specification built
      - ``signoff/tr_bias.toml`` and ``signoff/tr_comp.toml`` (DRC, LVS, extraction, own rows, one fault each);
        every row of ``signoff/transresistor.toml``. All five configurations ended in SIGNOFF PASS in the CI run
        of c8d2bee, with every fault caught.
+
+Review of the drawn front end
+-----------------------------
+
+The eight ends of the specification's ranges (ss and ff at 1.08 and 1.32 V and at 0 and 85 °C) were not all run
+before this review. ``make crossings`` now runs every bench nominal at those ends, at typical's supply and
+temperature ends and at the passives' opposite extremes, with every block extracted (``doc/notes/crossings.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1. The output span fell below the function row's 200 mV at fast process and 0 °C: 198.0 mV at 1.08 V and
+       200.0 mV at 1.32 V (dc, extracted), with about 1.7 mV sigma of mismatch.
+     - serious
+     - The triode pair's fingers (and the follower's with them) went from 5 to 4.35 um at L 8, 12 % more Rt. Mp3
+       went from W 2.4 to 1.8 so the transfer stays straight, and vref from 0.1455 to 0.159 V, midway in LSB
+       between the lowest and highest dark levels over the ranges (``doc/notes/whole-range-span.md``). The span
+       reads 220.3 mV at ff/1.08 V/0 °C and 222.7 mV at ff/1.32 V/0 °C, nominal.
+     - Own rows ``span_fast_cold`` and ``span_fast_cold_high`` (at least 210 mV over ten mismatch samples);
+       ``function``, ``lsb``, ``dark_mid``, ``linearity``, ``dac_droop`` at every end in the crossings run.
+   * - G2. The fixture's strobe-high operating point is a second solution on the schematics at ss, code 63,
+       dark; ac, loop and step linearised around a state the product never holds.
+     - moderate
+     - Every fixture bench compares its operating point with the end of a 20 us transient from it, once a corner,
+       in the bench's most exposed state (``bench/state.spice``, ``doc/notes/fixture-state.md``). On the drawn
+       blocks, extracted, the operating point is the settled state (at most 0.018 mV apart over every end); on the
+       schematics at ss the check reads 12 mV and fails, so a schematic run there is caught, not trusted. A
+       ``.nodeset`` from the settled state was tried and did not hold the schematic's operating point.
+     - Rows ``state_ac``, ``state_loop``, ``state_step``, ``state_dc``, ``state_noise``, ``state_psrr``,
+       ``state_supply``, ``state_biasstart`` and ``state_model``, at most 1 mV. The code-63 rows at ss read the
+       same before and after on the extracted blocks (``doc/notes/fixture-state.md``).
+   * - G3. ``compos`` strobed every 1 us, but the logic strobes 1 us in each 5 us slot; behind 39 kohm and 6 pF
+       the gates had not recovered from the reset kick, so the trip point carried about 0.5 mV of the bench's
+       making.
+     - moderate
+     - ``compos`` finds the trip point as the logic does, a binary search of seven decisions at the logic's
+       cadence, each step moving the follower's gate by half the last (``doc/notes/comparator.md``). The isolation
+       was rechecked on the new figures: with 3 pF the kick doubles past its row, and without isolation it is
+       2.7 to 4.8 mV, so the 39 kohm and 6 pF stay.
+     - Rows ``comp_trip``, ``comp_offset``, ``comp_kick`` (before and after in ``doc/notes/comparator.md``);
+       ``comp_trip_alone`` by the same search.
+   * - G4. ``model_gain`` mostly measured settling inside a best-fit slope, with the model's poles fitted on the
+       deck of the compared transient, so a static gain error of a few percent could hide behind lag.
+     - moderate
+     - The static part is fitted on the core with its DAC at code 32 and judged on settled levels of the whole
+       circuit at codes 3, 60 and the searched code; the dynamics are fitted on the core alone with its output
+       loads and judged as normalised step responses (``doc/notes/model.md``).
+     - Row ``model_gain`` (settled levels) and own row ``model_track``; the planted fault ``model_rt_scale``
+       (the model's transresistance times 1.04) must fail ``model_gain``.
+   * - G5. Bias start-up took 9.50 us of 10 at ff/1.08 V/85 °C, a corner no run of CI held, and was never run
+       with mismatch.
+     - serious
+     - A 37 fF cap from vdd to the start-up node lifts it with the supply ramp, so the injection starts with VDD,
+       and the cascode leg Xl6 went to W 3 / L 16 so vcn no longer dips below vss
+       (``doc/notes/bias-startup-ends.md``). At most 6.97 us over every end, nominal.
+     - Own row ``bias_startup_fast_hot`` (at most 8 us over ten samples at ff/1.08 V/85 °C, both ramps);
+       ``bias_startup``, ``ibias_end``, ``startup_end`` at every end in the crossings run.
+   * - The gp diode Xp2 sat at L 16 against its legs' L 32, in a row ~50 um from theirs; the vbp diode was
+       interdigitated with gp legs it does not mirror; the bias's rows were left-aligned and half the block empty.
+     - minor
+     - The bias is redrawn with its rows centred on one axis, Xbp in a group with its own legs and the serpentine
+       folded (45,943 um² against 59,106). Xp2 stays at L 16, centred between its legs' rows: at L 32 the
+       start-up misses its own row (two attempts in ``doc/notes/bias-startup-ends.md``).
+     - ``signoff/tr_bias.toml`` (DRC, LVS, extraction, ``bias_end``, ``bias_sens``); Xp2's length is listed in
+       ``signoff/pending``.
+   * - The comparator's latch and reset twins (Xm3 to Xm6, Xs1 to Xs4) were mirror images, so each pair had
+       opposite source-drain directions.
+     - minor
+     - Drawn translated, in one orientation (``doc/notes/comp-layout.md``).
+     - ``comp_offset_alone``: 0.70869 mV before, 0.70871 mV after; ``comp_trip_alone`` 0.012 to 0.018 mV both.
+   * - ``slot_settle`` timed vout, but the comparator decides on its gates behind 39 kohm and 6 pF.
+     - minor
+     - The settle bench times the difference at the pair's gates, in the same 0.35 mV band
+       (``doc/notes/slot-settle.md``); vout's settling is printed beside it.
+     - Rows ``slot_settle`` and ``slot_settle_hot``: 2.4 to 3.0 us at the sign-off corners before the Rt change,
+       3.15 us at worst over the ends after it.
+   * - ``strobe_margin`` still times the multiplier's ``rb`` node and fails only on a dead bias.
+     - minor
+     - Kept as a dead-bias check; the DAC line's settling before the first strobe is timed by ``dac_settle``.
+     - Rows ``strobe_margin`` and ``dac_settle``.
+   * - ``comp_trip_alone`` resolved ±0.5 mV in 0.3 mV strobe steps.
+     - minor
+     - The comparator alone finds its trip point by the same binary search, ten decisions, to 0.08 mV.
+     - Row ``comp_trip_alone``.
+
+Review of the plan for the whole range and power-down
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P5. The rows of the whole range, the second range and power-down would take CI past 30 minutes
+       (``compos`` at the logic's cadence alone about 5,900 CPU s more).
+     - moderate
+     - ``compos`` searches its trip point in seven decisions (668 CPU s for 30 runs against 2,267 for the ramp);
+       the span's own rows come from ``dc``; the frontend's mismatch runs stop at the photocurrent step; the state
+       checks run once a bench and corner, nominal.
+     - CI wall time and CPU seconds in ``doc/notes/ci-time.md``.
+   * - Rt up with vref fixed moves ``dark_mid`` at ff/1.08 V/85 °C from about 15.5 to 18.5 LSB of 20.
+     - minor
+     - vref re-centred to 0.159 V with the Rt change.
+     - Row ``dark_mid``: -13.9 to 14.5 LSB over every end in the crossings run.
+   * - A stronger start-up enlarges the overshoot that sets the power-down wake's tail.
+     - minor
+     - The start-up cap left the overshoot as it was or smaller (ibdac 4.9 mV at worst against 5.8 before,
+       ``doc/notes/bias-startup-ends.md``).
+     - The wake rows, once power-down is built (``signoff/pending``).
+   * - P1 to P4: ambient photocurrent drawn from vdd in power-down, leakage at ff/1.32 V/85 °C, a synchroniser
+       that needs a running clock, and a change of range while powered down.
+     - serious
+     - Not built yet.
+     - Listed in ``signoff/pending`` (``power_down``).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1 to S5: the range-2 input stack's headroom, its supply current, the range-2 rows' CI time, the DAC
+       unit's saturation margin at twice ILSB, and range-2 noise.
+     - serious
+     - Not built yet.
+     - Listed in ``signoff/pending`` (``second_range``).
