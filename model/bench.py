@@ -22,6 +22,9 @@ TOP_CODE = 63
 AC_CURRENT = 10e-6                 # ac, supply and noise analyses
 TRANSFER_DEGREE = 7                # over every code's window, about 29 uA; degree 6 left 0.09 mV there
 DYNAMICS_TOP = 1e6                 # poles fitted up to here, about twice the bandwidth
+FALL_LIGHT = 20e-6                 # the slew rate's fall: full scale to the dark at code 32
+FALL_EDGE = 5e-6                   # well after the comparator's latch has settled in the core deck
+FALL_SHARES = (0.6, 0.4)           # part of the fall over which its rate is read
 SUPPLY_ORDER = 3
 SUPPLY_REFERENCE = 1e6
 
@@ -125,7 +128,8 @@ def static_fit(core, corner):
     static = params.Params(
         corner=corner, full_scale_a=FULL_SCALE, dark_level_v=dark, transresistance_ohm=rt, nonlinearity=bow,
         dac_lsb_a=lsb, dac_bow_a=0.0, dac_half_a=lsb / 2, vref_v=float(core["vr"][0]),
-        pole_hz=unknown, pair_hz=unknown, pair_q=unknown, noise_white_a_rthz=unknown, noise_corner_hz=unknown,
+        pole_hz=unknown, pair_hz=unknown, pair_q=unknown, fall_slew_v_s=unknown, noise_white_a_rthz=unknown,
+        noise_corner_hz=unknown,
         supply_numerator=(unknown,), supply_denominator=(1.0,), supply_reference_hz=SUPPLY_REFERENCE,
         supply_max_hz=unknown, comparator_offset_sigma_v=COMPARATOR_SIGMA)
     quality = {"transfer_residual_mv": residual * 1e3, "node_v": float(np.interp(0.0, light, node)),
@@ -135,20 +139,48 @@ def static_fit(core, corner):
 
 # DYNAMICS ON THE CORE ALONE
 
-def dynamics_fit(static, ac):
-    """Params with the poles fitted to the .ac of the core alone at 10 uA and code 32's current, and the fit's
-    quality."""
+def dynamics_fit(static, ac, fall):
+    """Params with the poles fitted to the .ac of the core alone at 10 uA and code 32's current, the slew rate
+    of its fall from full scale, and the fits' quality."""
     pole, pair, q, error = fit.fit_dynamics(ac["frequency"].real, ac["zt"], DYNAMICS_TOP)
     _check(error <= DYNAMICS_ERROR, f"pole fit misses the core's transfer by {error * 100:.3g} % "
            f"up to {DYNAMICS_TOP:g} Hz")
-    fitted = dataclasses.replace(static, pole_hz=pole, pair_hz=pair, pair_q=q)
+    slew = fall_slew(fall, MID_CODE * static.dac_lsb_a)
+    fitted = dataclasses.replace(static, pole_hz=pole, pair_hz=pair, pair_q=q, fall_slew_v_s=slew)
     return fitted, {"dynamics_error_pct": error * 100, "core_rt_10u_ohm": float(abs(ac["zt"][0]))}
 
 
+def fall_slew(fall, dac_current):
+    """S, the mean rate of vout's fall between FALL_SHARES of its height, after the light of the core alone
+    falls from full scale to the dark at code 32 at FALL_EDGE. fall holds 'time', 'iph' and 'v(vout)'."""
+    time, light, vout = fall["time"], fall["iph"], fall["v(vout)"]
+    high, low = FALL_LIGHT + dac_current, dac_current
+    _check(abs(np.interp(FALL_EDGE, time, light) - high) < 1e-9 and abs(light[-1] - low) < 1e-9,
+           f"light of the fall is not {high * 1e6:.4g} to {low * 1e6:.4g} uA")
+    before = float(np.interp(FALL_EDGE, time, vout))
+    after = float(vout[-1])
+    drift = max(abs(before - np.interp(FALL_EDGE - DRIFT, time, vout)),
+                abs(after - np.interp(time[-1] - DRIFT, time, vout)))
+    _check(drift <= SETTLED, f"vout of the fall still moves {drift * 1e3:.3g} mV before or after it")
+    _check(before - after >= SMALLEST_STEP, f"vout falls only {(before - after) * 1e3:.3g} mV from full scale")
+    moments = []
+    for share in FALL_SHARES:
+        level = after + share * (before - after)
+        k = np.nonzero((time > FALL_EDGE) & (vout <= level))[0][0]
+        moments.append(time[k - 1] + (vout[k - 1] - level) / (vout[k - 1] - vout[k]) * (time[k] - time[k - 1]))
+    return float((FALL_SHARES[0] - FALL_SHARES[1]) * (before - after) / (moments[1] - moments[0]))
+
+
 def write_core_input(path, dac_current):
-    """vctl at 10 uA of light plus the DAC's current at code 32, which the core alone has no DAC to sink."""
-    level = (AC_CURRENT + dac_current) * 1e6
-    Path(path).write_text(f"vctl ctl 0 dc {level:.9g} ac 1\n")
+    """vctl at 10 uA of light plus the DAC's current at code 32 for the .ac, then falling from full scale to the
+    dark at code 32 for the transient, with its times."""
+    level, high, low = ((light + dac_current) * 1e6 for light in (AC_CURRENT, FALL_LIGHT, 0.0))
+    edge = FALL_EDGE + EDGE
+    stop = FALL_EDGE + HOLD
+    lines = [f"vctl ctl 0 dc {level:.9g} ac 1 pwl(0 {high:.9g} {FALL_EDGE:.9g} {high:.9g} {edge:.9g} {low:.9g})",
+             f".csparam tstep = {TRAN_STEP:.9g}", f".csparam tmax = {TRAN_MAX:.9g}",
+             f".csparam tstop = {stop:.9g}"]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # NOISE AND SUPPLY COUPLING FROM THE WHOLE CIRCUIT
@@ -307,7 +339,8 @@ def main():
     spice.write_deck(CORE, header, netlist, run_dir / "model_core.sp")
     spice.run(run_dir / "model_core.sp", run_dir / "model_core.log")
     core_ac = spice.read(run_dir / "model_core_ac.raw", ["frequency", "zt"], complex_ok=True, min_points=20)
-    fitted, dynamics_quality = dynamics_fit(static, core_ac)
+    core_fall = spice.read(run_dir / "model_core_fall.raw", ["time", "iph", "v(vout)"], min_points=100)
+    fitted, dynamics_quality = dynamics_fit(static, core_ac, core_fall)
 
     # WHOLE CIRCUIT
     segments, time, current = plan(searched.code)
@@ -359,6 +392,7 @@ def main():
         ("flicker_corner_hz", fitted.noise_corner_hz),
         ("bw_khz", model.bandwidth_hz() / 1e3),
         ("bw_top_khz", coupling_quality["transistor_bw_khz"]),
+        ("fall_slew_v_us", fitted.fall_slew_v_s / 1e6),
         ("psrr_1k_db", float(model.supply_rejection_db(1e3))),
         ("psrr_100k_db", float(model.supply_rejection_db(100e3))),
     ]

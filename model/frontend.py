@@ -81,7 +81,7 @@ class FrontEnd:
 
     def respond(self, time, current, code=MID_CODE, half=0):
         """vout on an even time grid, from the steady state at the first sample: the current passes H, then the
-        static transfer."""
+        static transfer, and vout falls at most at the follower's slew rate S."""
         time = np.asarray(time, dtype=float)
         current = np.asarray(current, dtype=float)
         steps = np.diff(time)
@@ -90,7 +90,16 @@ class FrontEnd:
         system = signal.StateSpace(*signal.tf2ss([1.0], self.denominator()))
         start = np.linalg.solve(system.A, -system.B[:, 0] * current[0])
         _, filtered, _ = signal.lsim(system, current, time - time[0], X0=start, interp=True)
-        return self.transfer(filtered, code, half)
+        return self.slew(self.transfer(filtered, code, half), steps[0])
+
+    def slew(self, vout, step):
+        """vout(k) = max(w(k), vout(k - 1) - S*step): the follower pulls vout up at once, but only its sink pulls
+        it down."""
+        fall = self.p.fall_slew_v_s * step
+        held = np.array(vout, dtype=float)
+        for k in range(1, held.size):
+            held[k] = max(held[k], held[k - 1] - fall)
+        return held
 
     # NOISE
 

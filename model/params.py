@@ -22,6 +22,7 @@ class Params:
     pole_hz: float                     # real pole of the transfer
     pair_hz: float                     # natural frequency of its complex pole pair
     pair_q: float
+    fall_slew_v_s: float               # fastest fall of vout: the follower's sink into its loads
     noise_white_a_rthz: float          # input-referred current noise, white part
     noise_corner_hz: float             # 1/f corner of the input-referred noise
     supply_numerator: tuple            # b0, b1, ... of vout/vdd in powers of jf/supply_reference_hz
@@ -33,7 +34,7 @@ class Params:
 
 _LISTS = {"nonlinearity", "supply_numerator", "supply_denominator"}
 _POSITIVE = {"full_scale_a", "transresistance_ohm", "dac_lsb_a", "dac_half_a", "pole_hz", "pair_hz", "pair_q",
-             "noise_white_a_rthz", "supply_reference_hz", "supply_max_hz"}
+             "fall_slew_v_s", "noise_white_a_rthz", "supply_reference_hz", "supply_max_hz"}
 _NOT_NEGATIVE = {"noise_corner_hz", "comparator_offset_sigma_v"}
 
 

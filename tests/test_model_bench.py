@@ -87,13 +87,28 @@ def test_sweep_without_the_dark_is_refused():
 
 # DYNAMICS ON THE CORE ALONE
 
-def test_dynamics_fit_known_answers(tmp_path):
-    static, _ = bench.static_fit(blocks(), "tt_1p20V_27C")
+def fall(rate=0.2e6, height=0.25, tau=None, dac=32 * ILSB, top=0.4):
+    """The core alone's fall from full scale at FALL_EDGE: a ramp at `rate` V/s, or with `tau` an exponential
+    of that time constant, from `top` down by `height`, on a 5 ns grid to the end of the hold."""
+    time = np.arange(0, bench.FALL_EDGE + bench.HOLD + 1e-12, 5e-9)
+    after = np.clip(time - bench.FALL_EDGE, 0, None)
+    drop = height * (1 - np.exp(-after / tau)) if tau else np.minimum(rate * after, height)
+    light = np.where(time <= bench.FALL_EDGE, bench.FALL_LIGHT + dac, dac)
+    return {"time": time, "iph": light, "v(vout)": top - drop}
+
+
+def ac_record():
     freq = np.logspace(3, math.log10(3e6), 70)
     s = 2j * math.pi * freq
     zt = RT / ((1 + s / (2 * math.pi * 500e3)) * (1 + s / (2 * math.pi * 1.5e6 * 0.55) + (s / (2 * math.pi * 1.5e6)) ** 2))
-    fitted, quality = bench.dynamics_fit(static, {"frequency": freq + 0j, "zt": zt})
+    return {"frequency": freq + 0j, "zt": zt}
+
+
+def test_dynamics_fit_known_answers(tmp_path):
+    static, _ = bench.static_fit(blocks(), "tt_1p20V_27C")
+    fitted, quality = bench.dynamics_fit(static, ac_record(), fall())
     assert (fitted.pole_hz, fitted.pair_hz, fitted.pair_q) == pytest.approx((500e3, 1.5e6, 0.55), rel=1e-4)
+    assert fitted.fall_slew_v_s == pytest.approx(0.2e6, rel=1e-6)
     assert fitted.transresistance_ohm == static.transresistance_ohm
     assert quality["core_rt_10u_ohm"] == pytest.approx(RT, rel=1e-3)
 
@@ -104,12 +119,43 @@ def test_dynamics_fit_refuses_a_transfer_it_cannot_follow():
     s = 2j * math.pi * freq
     zt = RT * (1 + s / (2 * math.pi * 200e3)) / (1 + s / (2 * math.pi * 20e3)) ** 3
     with pytest.raises(bench.BenchError, match="pole fit misses"):
-        bench.dynamics_fit(static, {"frequency": freq + 0j, "zt": zt})
+        bench.dynamics_fit(static, {"frequency": freq + 0j, "zt": zt}, fall())
+
+
+@pytest.mark.parametrize("rate", [0.1e6, 0.4e6])
+def test_slew_rate_of_a_ramp(rate):
+    assert bench.fall_slew(fall(rate), 32 * ILSB) == pytest.approx(rate, rel=1e-6)
+
+
+def test_slew_rate_of_one_pole():
+    # an exponential falls from 60 % to 40 % of its height in tau*ln(1.5)
+    tau = 0.5e-6
+    assert bench.fall_slew(fall(tau=tau), 32 * ILSB) == pytest.approx(0.2 * 0.25 / (tau * math.log(1.5)), rel=1e-3)
+
+
+@pytest.mark.parametrize("record, words", [
+    (fall(height=-0.25), "falls only"),
+    (fall(height=5e-3), "falls only"),
+    (fall(rate=1e3), "still moves"),
+    (fall(dac=2 * 32 * ILSB), "light of the fall"),
+])
+def test_bad_fall_is_refused(record, words):
+    with pytest.raises(bench.BenchError, match=words):
+        bench.fall_slew(record, 32 * ILSB)
+
+
+def test_fall_that_starts_unsettled_is_refused():
+    record = fall()
+    record["v(vout)"] = record["v(vout)"] + np.where(record["time"] < bench.FALL_EDGE - 1e-6, 0.1e-3, 0.0)
+    with pytest.raises(bench.BenchError, match="still moves 0.1 mV"):
+        bench.fall_slew(record, 32 * ILSB)
 
 
 def test_core_input_carries_code_32(tmp_path):
     bench.write_core_input(tmp_path / "core_input.spice", 4e-6)
-    assert (tmp_path / "core_input.spice").read_text() == "vctl ctl 0 dc 14 ac 1\n"
+    lines = (tmp_path / "core_input.spice").read_text().splitlines()
+    assert lines[0] == "vctl ctl 0 dc 14 ac 1 pwl(0 24 5e-06 24 5.05e-06 4)"
+    assert ".csparam tstop = 1.5e-05" in lines
 
 
 # STEP RECORD

@@ -81,6 +81,31 @@ def test_respond_settles_to_the_static_transfer():
     assert vout[405] < vout[-1] * 0.99   # still rising 25 ns after the step
 
 
+def test_large_fall_slews_and_rise_does_not():
+    # poles far above the hold's grid, so without the limit vout would follow the light at once
+    model = front_end(nonlinearity=(0.0,), pole_hz=1e9, pair_hz=1e10, fall_slew_v_s=0.2e6)
+    time = np.arange(4001) * 1e-9
+    light = np.where(time < 1e-6, 20e-6, 0.0)
+    vout = model.respond(time, light)
+    height = BASE.transresistance_ohm * 20e-6
+    # the light is off from sample 1000, so 500 ns later vout has fallen by S*500 ns
+    assert vout[1499] == pytest.approx(float(model.transfer(20e-6)) - 0.2e6 * 500e-9, abs=1e-4)
+    assert np.diff(vout).min() == pytest.approx(-0.2e6 * 1e-9, rel=1e-6)
+    landed = 999 + int(np.ceil(height / 0.2e6 / 1e-9))
+    assert vout[landed + 5] == pytest.approx(float(model.transfer(0.0)), abs=1e-6)
+    assert vout[landed - 50] > float(model.transfer(0.0)) + 0.009
+    rise = model.respond(time, 20e-6 - light)
+    assert rise[1010] == pytest.approx(float(model.transfer(20e-6)), abs=1e-4)
+
+
+def test_small_falls_keep_the_linear_response():
+    model = FrontEnd(BASE)
+    time = np.arange(2001) * 5e-9
+    light = np.where(time < 1e-6, 10e-6, 9e-6)
+    free = front_end(fall_slew_v_s=1e12).respond(time, light)
+    assert np.allclose(model.respond(time, light), free, atol=1e-12)
+
+
 # GAIN AGAINST THE TRANSISTORS
 
 def fake_transient(model, code, half=0):
@@ -137,10 +162,13 @@ def test_gain_errors_are_caught(transistor_rt, model_rt, want):
 
 
 def test_scaled_transresistance_moves_the_gain_and_not_the_tracking():
-    # the planted fault of the model bench: the model's RT 1.04 times the transistors'
+    # the planted fault of the model bench: the model's RT 1.04 times the transistors'. Its falls are 4 % larger,
+    # so they slew a little longer; without the slew limit the normalised steps would not move at all.
     scaled = front_end(transresistance_ohm=1.04 * BASE.transresistance_ohm)
     assert gain_error(FrontEnd(BASE), scaled) == pytest.approx(4.0, abs=1e-3)
-    assert tracking(FrontEnd(BASE), scaled) < 0.05
+    assert tracking(FrontEnd(BASE), scaled) < 0.3
+    fast = dict(fall_slew_v_s=1e12)
+    assert tracking(front_end(**fast), front_end(transresistance_ohm=1.04 * BASE.transresistance_ohm, **fast)) < 0.05
 
 
 def test_slow_dynamics_move_the_tracking_and_not_the_gain():
@@ -150,11 +178,19 @@ def test_slow_dynamics_move_the_tracking_and_not_the_gain():
     assert gain_error(FrontEnd(BASE), slow) < 1e-4
 
 
+@pytest.mark.parametrize("transistor_share, model_share", [(1.0, 0.5), (0.5, 1.0)])
+def test_slew_rate_off_by_two_fails_the_tracking_and_not_the_gain(transistor_share, model_share):
+    transistors = front_end(fall_slew_v_s=transistor_share * BASE.fall_slew_v_s)
+    behavioural = front_end(fall_slew_v_s=model_share * BASE.fall_slew_v_s)
+    assert tracking(transistors, behavioural) > 3.0
+    assert gain_error(transistors, behavioural) < 1e-4
+
+
 @pytest.mark.parametrize("transistor_pole, model_pole", [(200e3, 400e3), (400e3, 200e3)])
 def test_tracking_of_one_pole_against_another(transistor_pole, model_pole):
     # linear, one real pole each: after a step the normalised responses differ by exp(-t/2T) - exp(-t/T), T the
     # faster one's time constant, whose rms over a hold H much longer than T is sqrt(T/(6H)) whichever side lags
-    single = dict(nonlinearity=(0.0,), pair_hz=1e12)
+    single = dict(nonlinearity=(0.0,), pair_hz=1e12, fall_slew_v_s=1e12)
     faster = 1 / (2 * math.pi * max(transistor_pole, model_pole))
     want = 100 * math.sqrt(faster / (6 * bench.HOLD))
     got = tracking(front_end(pole_hz=transistor_pole, **single), front_end(pole_hz=model_pole, **single))

@@ -39,6 +39,8 @@ def test_bad_file_names_file_and_key(name, words):
     ("transresistance_ohm", True, "not a number"),
     ("transresistance_ohm", -12e3, "must be positive"),
     ("noise_corner_hz", -1.0, "must not be negative"),
+    ("fall_slew_v_s", 0.0, "must be positive"),
+    ("fall_slew_v_s", "0.2 V/us", "not a number"),
     ("nonlinearity", [], "not a list of numbers"),
     ("nonlinearity", [0.1, "x"], "'nonlinearity[1]'"),
     ("supply_denominator", [2.0, 1.0], "must start with 1"),
@@ -51,6 +53,14 @@ def test_bad_values(tmp_path, key, value, words):
     with pytest.raises(params.ParamError, match="bad.json") as caught:
         params.load(path)
     assert words in str(caught.value)
+
+
+def test_parameters_without_the_slew_rate_are_refused(tmp_path):
+    data = json.loads((CASES / "model_params.json").read_text())
+    del data["fall_slew_v_s"]
+    (tmp_path / "old.json").write_text(json.dumps(data))
+    with pytest.raises(params.ParamError, match="'fall_slew_v_s' is missing"):
+        params.load(tmp_path / "old.json")
 
 
 def test_not_finite(tmp_path):
