@@ -305,7 +305,8 @@ Other limits of what was run:
 - The comparator's differential kick reaches 0.434 mV at ff (limit 0.5) on the drawn comparator.
 - The dc bench runs with the comparator's strobe low and its latch undecided, because with the strobe high its
   operating points at codes 60 and 63 at ss land on a second solution (`doc/notes/supply-metastable.md`).
-- The model fits its dynamics and noise at 10 uA only; it settles faster than the transistors after large steps
-  (`track_err_pct` 1.0 to 1.5 %), and it takes the comparator's offset sigma from its budget, not from a
-  simulation.
+- The model fits its poles and noise at 10 uA only, with the follower's slew rate on large falls. Its steps
+  follow the transistors' within 1.46 to 2.42 % rms at the fifteen corners of the crossings (`track_err_pct`,
+  worst at ss_1p08V_85C, b39ccf4, `doc/notes/model.md`), and it takes the comparator's offset sigma from its
+  budget, not from a simulation.
 - The clocked comparator's noise is not simulated, because ngspice has no periodic noise analysis.

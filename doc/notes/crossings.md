@@ -23,9 +23,10 @@ are written all the same.
   `crossing_trim_margin`, `crossing_comp_trip`, `crossing_comp_kick`). `comp_offset`, a sigma, has no nominal
   stand-in, and the two ripple phases are not run at the ends.
 - Rows held at one end by their own corners and `at` (`slot_settle_hot`, `dac_settle_hot`, `raw_settle_hot`,
-  `offset_cal_hot`, at ss_1p08V_0C with temp 85). With `--corner` they would repeat at every crossing, each time
-  at 85 °C. They read the benches `settle_end` and `frontend_end`, which the target leaves out, and their end is
-  the ss_1p08V_85C crossing, where `slot_settle`, `dac_settle` and `raw_settle` run. Rows added at an end later
+  `offset_cal_hot`, `model_track_hot`, at ss_1p08V_0C with temp 85). With `--corner` they would repeat at every
+  crossing, each time at 85 °C. They read the benches `settle_end`, `frontend_end` and `model_end`, which the
+  target leaves out, and their end is the ss_1p08V_85C crossing, where `slot_settle`, `dac_settle`,
+  `raw_settle` and `model_track` run. Rows added at an end later
   must read an `_end` bench as well (a `dc_end` or `biasstart_end` where needed).
 - The logic and flow benches, which have no corners.
 
