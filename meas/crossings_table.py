@@ -76,15 +76,19 @@ def ends_table(values, corners, figures):
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__)
     p.add_argument("config", help="configuration of the crossings run, for its rows and limits")
-    p.add_argument("values", help="the run's spec/values.csv")
+    p.add_argument("values", nargs="+", help="the run's spec/values.csv; a row in a later file (a rerun of one bench "
+                   "after a change) replaces that row's values from the earlier ones")
     p.add_argument("--ends", default="", help="corners, with commas, for a table of figures at each end")
     p.add_argument("--figures", default="", help="rows, with commas, whose values that table shows")
     args = p.parse_args(argv)
-    if not Path(args.values).is_file():
-        sys.exit(f"{args.values}: no values.csv")
-    values = values_of(args.values)
-    if not values:
-        sys.exit(f"{args.values}: no values")
+    values = {}
+    for path in args.values:
+        if not Path(path).is_file():
+            sys.exit(f"{path}: no values.csv")
+        rerun = values_of(path)
+        if not rerun:
+            sys.exit(f"{path}: no values")
+        values.update(rerun)
     print(worst_table(args.config, values))
     if args.ends:
         print()

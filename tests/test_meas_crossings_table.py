@@ -84,3 +84,13 @@ def test_missing_or_empty_values_fail(tmp_path):
     (tmp_path / "v.csv").write_text(VALUES.replace("198.0", "198x"))
     with pytest.raises(SystemExit, match="no number"):
         main([str(tmp_path / "c.toml"), str(tmp_path / "v.csv")])
+
+
+def test_a_later_run_replaces_its_rows(tmp_path, capsys):
+    (tmp_path / "c.toml").write_text(CONFIG)
+    (tmp_path / "v.csv").write_text(VALUES)
+    (tmp_path / "rerun.csv").write_text("row,where,value,unit,netlist\nspan,ff_1p08V_0C,221.0,mV,schematic\n")
+    main([str(tmp_path / "c.toml"), str(tmp_path / "v.csv"), str(tmp_path / "rerun.csv")])
+    out = capsys.readouterr().out
+    assert "| span | at least 200 | 221 mV | ff_1p08V_0C | 10.5 % | 221 to 221 (1 runs) |  |" in out
+    assert "| offset | at least -10, at most 10 | -9.7 mV |" in out
