@@ -1,6 +1,6 @@
 # Sign-off time
 
-CI must finish within 30 minutes on this machine (8 cores). The three configurations run side by side, and
+CI must finish within 30 minutes on this machine (8 cores). The configurations run side by side, and
 `transresistor` sets the time: its benches fill every core, and its faults run after them.
 
 ## Budget
@@ -108,3 +108,36 @@ a few hundred CPU s if they cost what `model` does (50 s a corner). The whole is
 under 11,000. That leaves 1,200 to 1,700 CPU s, short of the power-down and second-range rows as first drawn
 (about 1,100 and 1,400): the frontend's shorter mismatch runs save about 530 CPU s, where the plan counted on
 stopping at 66 us to save more, because the time goes into the power-up and the search.
+
+## The whole range (fec7c9f)
+
+`.ci/run` on a clean clone of commit fec7c9f with an empty HOME took 1058 s of wall time on this machine
+(8 cores), and bash's `time` around it gave 7,373 s of user and 82 s of system time, 7,455 CPU s for the whole
+of CI (build, tests, six configurations and their faults), under the 11,000 that lets a two-core machine finish.
+The spec check of `transresistor` took 883 s and its four faults 112 s; the four analog configurations and
+`ends` ran beside it. CPU seconds of each bench of `transresistor`, from each run's command file to its last file
+written:
+
+| bench | runs | CPU s | longest run |
+|---|---|---|---|
+| frontend | 53 | 3209 | 155 s |
+| biasstart | 29 | 801 | 48 s |
+| compos | 30 | 656 | 26 s |
+| dc | 32 | 598 | 25 s |
+| frontend_end | 11 | 471 | 48 s |
+| psrr | 12 | 208 | 24 s |
+| step | 9 | 159 | 34 s |
+| model, model_end | 4 | 192 | 49 s |
+| loop | 36 | 135 | 6 s |
+| settle, settle_end | 8 | 140 | 19 s |
+| ac, supply, noise | 31 | 142 | 35 s |
+| flow, logic | 2 | 47 | 46 s |
+| sum | 257 | 6758 | |
+
+- `compos` fell from 1954 to 656 CPU s with the binary search, and the frontend (with `frontend_end`) from
+  4758 to 3680 CPU s with its mismatch runs stopped at the step and a machine less loaded than in the run of
+  c8d2bee.
+- The whole-range rows added 20 `dc` runs (`span_fast_cold`, `span_fast_cold_high`, about 370 CPU s), 20
+  `biasstart` runs (`bias_startup_fast_hot`, about 550 CPU s) and one model run (`model_track_hot`, 49 s).
+- The state checks are 24 of the runs above, 158 CPU s (the model bench checks its own inside its run).
+- That leaves about 3,500 CPU s of the 11,000 for the second range and power-down.

@@ -232,3 +232,12 @@ tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_85C --samples 0`, extracted:
 
 The drawn asymmetry lies within the first bracket at every corner. `comp_shields` is still caught
 (`signoff run signoff/tr_comp.toml --only faults`): 8.40 to 20.43 mV against ±0.5.
+
+`comp_offset_alone` reads 1.017 mV over its ten samples at tt in the CI run of fec7c9f, against 0.739 mV with the
+ramp in the CI run of c8d2bee and 0.709 mV with the ramp on the comparator as drawn now (a scratch copy of
+fec7c9f with the former `bench/comp.spice`, `signoff sim signoff/tr_comp.toml comp --corner tt_1p20V_27C`). The
+two decks draw other samples from the same seeds, because the search deck instantiates the input pin's
+cap_cmim after the comparator and the ramp deck before it, so the trip points do not follow each other sample by
+sample (0.352, -0.820, 0.039 ... mV against 0.615, 0.313, 0.916 ... mV). Ten samples give a sigma to about
+±25 %, and two sets of ten from one spread differ by a ratio of 1.4 or more about three times in ten
+(a draw of 200,000 pairs of normal sets). The in-circuit `comp_offset` reads 0.51 to 0.57 mV in the same CI run.
