@@ -286,15 +286,17 @@ temperature ends and at the passives' opposite extremes, with every block extrac
        went from W 2.4 to 1.8 so the transfer stays straight, and vref from 0.1455 to 0.159 V, midway in LSB
        between the lowest and highest dark levels over the ranges (``doc/notes/whole-range-span.md``). The span
        reads 220.3 mV at ff/1.08 V/0 °C and 222.7 mV at ff/1.32 V/0 °C, nominal.
-     - Own rows ``span_fast_cold`` and ``span_fast_cold_high`` (at least 210 mV over ten mismatch samples);
-       ``function``, ``lsb``, ``dark_mid``, ``linearity``, ``dac_droop`` at every end in the crossings run.
+     - Own rows ``span_fast_cold`` and ``span_fast_cold_high`` (at least 210 mV over ten mismatch samples):
+       217.3 to 222.4 mV and 219.6 to 224.8 mV in the CI run of fec7c9f; ``function``, ``lsb``, ``dark_mid``,
+       ``linearity``, ``dac_droop`` at every end in the crossings run.
    * - G2. The fixture's strobe-high operating point is a second solution on the schematics at ss, code 63,
        dark; ac, loop and step linearised around a state the product never holds.
      - moderate
      - Every fixture bench compares its operating point with the end of a 20 us transient from it, once a corner,
        in the bench's most exposed state (``bench/state.spice``, ``doc/notes/fixture-state.md``). On the drawn
        blocks, extracted, the operating point is the settled state (at most 0.018 mV apart over every end); on the
-       schematics at ss the check reads 12 mV and fails, so a schematic run there is caught, not trusted. A
+       schematics at ss the check reads 1.66 mV in ac and step (12 mV before the Rt change) and fails, so a
+       schematic run there is caught, not trusted. A
        ``.nodeset`` from the settled state was tried and did not hold the schematic's operating point.
      - Rows ``state_ac``, ``state_loop``, ``state_step``, ``state_dc``, ``state_noise``, ``state_psrr``,
        ``state_supply``, ``state_biasstart`` and ``state_model``, at most 1 mV. The code-63 rows at ss read the
@@ -307,7 +309,8 @@ temperature ends and at the passives' opposite extremes, with every block extrac
        cadence, each step moving the follower's gate by half the last (``doc/notes/comparator.md``). The isolation
        was rechecked on the new figures: with 3 pF the kick doubles past its row, and without isolation it is
        2.7 to 4.8 mV, so the 39 kohm and 6 pF stay.
-     - Rows ``comp_trip``, ``comp_offset``, ``comp_kick`` (before and after in ``doc/notes/comparator.md``);
+     - Rows ``comp_trip``, ``comp_offset``, ``comp_kick``: 0.12 to 0.21 mV (mean), 0.51 to 0.57 mV (sigma) and
+       at most 0.23 mV in the CI run of fec7c9f (before and after in ``doc/notes/comparator.md``);
        ``comp_trip_alone`` by the same search.
    * - G4. ``model_gain`` mostly measured settling inside a best-fit slope, with the model's poles fitted on the
        deck of the compared transient, so a static gain error of a few percent could hide behind lag.
@@ -315,16 +318,19 @@ temperature ends and at the passives' opposite extremes, with every block extrac
      - The static part is fitted on the core with its DAC at code 32 and judged on settled levels of the whole
        circuit at codes 3, 60 and the searched code; the dynamics are fitted on the core alone with its output
        loads and judged as normalised step responses (``doc/notes/model.md``).
-     - Row ``model_gain`` (settled levels) and own row ``model_track``; the planted fault ``model_rt_scale``
-       (the model's transresistance times 1.04) must fail ``model_gain``.
+     - Row ``model_gain`` (settled levels, 0.008 to 0.015 % in the CI run of fec7c9f) and own rows
+       ``model_track`` (1.66 to 2.19 %) and ``model_track_hot`` (2.42 % at ss, 1.08 V, 85 °C, where it read
+       3.04 % before the model took the follower's fall slew); the planted fault ``model_rt_scale`` (the model's
+       transresistance times 1.04) fails ``model_gain`` with 4.00 to 4.01 %.
    * - G5. Bias start-up took 9.50 us of 10 at ff/1.08 V/85 °C, a corner no run of CI held, and was never run
        with mismatch.
      - serious
      - A 37 fF cap from vdd to the start-up node lifts it with the supply ramp, so the injection starts with VDD,
        and the cascode leg Xl6 went to W 3 / L 16 so vcn no longer dips below vss
        (``doc/notes/bias-startup-ends.md``). At most 6.97 us over every end, nominal.
-     - Own row ``bias_startup_fast_hot`` (at most 8 us over ten samples at ff/1.08 V/85 °C, both ramps);
-       ``bias_startup``, ``ibias_end``, ``startup_end`` at every end in the crossings run.
+     - Own row ``bias_startup_fast_hot`` (at most 8 us over ten samples at ff/1.08 V/85 °C, both ramps): 7.06 us
+       at worst in the CI run of fec7c9f; ``bias_startup``, ``ibias_end``, ``startup_end`` at every end in the
+       crossings run.
    * - The gp diode Xp2 sat at L 16 against its legs' L 32, in a row ~50 um from theirs; the vbp diode was
        interdigitated with gp legs it does not mirror; the bias's rows were left-aligned and half the block empty.
      - minor
@@ -338,12 +344,19 @@ temperature ends and at the passives' opposite extremes, with every block extrac
      - minor
      - Drawn translated, in one orientation (``doc/notes/comp-layout.md``).
      - ``comp_offset_alone``: 0.70869 mV before, 0.70871 mV after; ``comp_trip_alone`` 0.012 to 0.018 mV both.
+   * - The crossings run after the Rt change put ``noise_codes`` at 19.03 pA/rtHz at slow MOS, 1.08 V, 0 °C with
+       best-case passives (4.9 % of margin), an end that ``at`` on a sign-off corner cannot reach, since the
+       passives' corner belongs to the corner.
+     - minor
+     - Held by a configuration of its own with that one corner (``signoff/ends.toml``), which CI runs with the
+       others.
+     - Row ``noise_codes_bcs``: 19.03 pA/rtHz in the CI run of fec7c9f.
    * - ``slot_settle`` timed vout, but the comparator decides on its gates behind 39 kohm and 6 pF.
      - minor
      - The settle bench times the difference at the pair's gates, in the same 0.35 mV band
        (``doc/notes/slot-settle.md``); vout's settling is printed beside it.
-     - Rows ``slot_settle`` and ``slot_settle_hot``: 2.4 to 3.0 us at the sign-off corners before the Rt change,
-       3.15 us at worst over the ends after it.
+     - Rows ``slot_settle`` and ``slot_settle_hot``: 1.82 to 3.03 us and 2.75 to 3.08 us in the CI run of
+       fec7c9f, 3.15 us at worst over the ends of the ranges.
    * - ``strobe_margin`` still times the multiplier's ``rb`` node and fails only on a dead bias.
      - minor
      - Kept as a dead-bias check; the DAC line's settling before the first strobe is timed by ``dac_settle``.
@@ -370,7 +383,8 @@ Review of the plan for the whole range and power-down
      - ``compos`` searches its trip point in seven decisions (668 CPU s for 30 runs against 2,267 for the ramp);
        the span's own rows come from ``dc``; the frontend's mismatch runs stop at the photocurrent step; the state
        checks run once a bench and corner, nominal.
-     - CI wall time and CPU seconds in ``doc/notes/ci-time.md``.
+     - CI wall time and CPU seconds in ``doc/notes/ci-time.md``: 1058 s and 7,455 CPU s for the CI run of
+       fec7c9f.
    * - Rt up with vref fixed moves ``dark_mid`` at ff/1.08 V/85 °C from about 15.5 to 18.5 LSB of 20.
      - minor
      - vref re-centred to 0.159 V with the Rt change.

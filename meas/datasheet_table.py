@@ -14,6 +14,7 @@ TYPICAL = "tt_1p20V_27C"
 SOURCE = {
     "compos": "comparator and bias extracted, a copy of the output stage",
     "model": "model against the extracted front end",
+    "model_end": "model against the extracted front end",
     "logic": "RTL in Icarus",
     "flow": "routed logic, flow's extraction",
 }

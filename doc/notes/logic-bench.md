@@ -16,7 +16,7 @@ strobe. All levels are whole microvolts.
 | `dark_uv` | set by each case | vout at code 0, half 0 |
 | `lsb_uv` | 1400, 1934, 2000, 2500 | vout step of one code (even, so the half cell is exact) |
 | half cell | `lsb_uv / 2` | added when `half` is high |
-| `vref_uv` | 145500 | comparator reference (the benches' 0.1455 V) |
+| `vref_uv` | 145500 | comparator reference (the analog benches' vref until it moved to 0.159 V; each case places its dark level against it, so only the difference counts) |
 | `offset_uv` | -4500, -1500, 0, 1500, 4500 | comparator input offset, added to vout |
 | `TAU_NS` | 300 | vout settling after a code step, first order from the level at the step |
 | `DECIDE_NS` | 100 | strobe edge to `cmp` (latch and kit buffer) |

@@ -51,23 +51,24 @@ and supply paths reach the input. Nothing in the comparison below uses them.
 | parameter (`params.json`) | symbol | fitted from | tt_1p20V_27C |
 |---|---|---|---|
 | `full_scale_a` | I_FS | fixed | 20 uA |
-| `dark_level_v` | V_D | code-32 sweep, degree-7 fit in u | 145.71 mV |
-| `transresistance_ohm` | R_T | the same fit, its linear term | 12.260 kohm |
-| `nonlinearity` | a2 … a7 | the same fit, higher terms over the linear one | −0.154, 0.509, −0.956, 0.979, −0.497, 0.100 |
-| `dac_lsb_a` | ILSB | the ammeter in the dark at code 32, over 32 | 124.56 nA |
+| `dark_level_v` | V_D | code-32 sweep, degree-7 fit in u | 154.06 mV |
+| `transresistance_ohm` | R_T | the same fit, its linear term | 13.489 kohm |
+| `nonlinearity` | a2 … a7 | the same fit, higher terms over the linear one | −0.111, 0.432, −0.983, 1.174, −0.673, 0.150 |
+| `dac_lsb_a` | ILSB | the ammeter in the dark at code 32, over 32 | 124.79 nA |
 | `dac_bow_a` | b | not fitted | 0 |
-| `dac_half_a` | I_half | ILSB/2 | 62.28 nA |
-| `vref_v` | vref | the bench reference | 145.5 mV |
-| `pole_hz` | ω1/2π | `.ac` of the core alone, fitted to 1 MHz | 518 kHz |
-| `pair_hz`, `pair_q` | ω0/2π, Q | the same fit | 1.518 MHz, 0.517 |
-| `fall_slew_v_s` | S | the core's fall, mean rate of vout from 60 to 40 % of its height | 0.237 V/us (b39ccf4) |
-| `noise_white_a_rthz` | in_w | `.noise` of `tr_top` at 10 uA, 100 Hz to 100 kHz, fitted on log in² | 8.40 pA/rtHz |
-| `noise_corner_hz` | f_c | the same fit | 1346 Hz |
-| `supply_numerator`, `supply_denominator` | N, D | `.ac` of `tr_top`, vout/vdd at 10 uA, 1 kHz to 1 MHz, Sanathanan–Koerner fit | 33.9 dB of rejection at 1 kHz |
+| `dac_half_a` | I_half | ILSB/2 | 62.39 nA |
+| `vref_v` | vref | the bench reference | 159.0 mV |
+| `pole_hz` | ω1/2π | `.ac` of the core alone, fitted to 1 MHz | 506 kHz |
+| `pair_hz`, `pair_q` | ω0/2π, Q | the same fit | 1.500 MHz, 0.518 |
+| `fall_slew_v_s` | S | the core's fall, mean rate of vout from 60 to 40 % of its height | 0.237 V/us |
+| `noise_white_a_rthz` | in_w | `.noise` of `tr_top` at 10 uA, 100 Hz to 100 kHz, fitted on log in² | 8.56 pA/rtHz |
+| `noise_corner_hz` | f_c | the same fit | 1347 Hz |
+| `supply_numerator`, `supply_denominator` | N, D | `.ac` of `tr_top`, vout/vdd at 10 uA, 1 kHz to 1 MHz, Sanathanan–Koerner fit | 33.0 dB of rejection at 1 kHz |
 | `supply_reference_hz`, `supply_max_hz` | | fixed; top of the sweep | 1 MHz, 1 MHz |
 | `comparator_offset_sigma_v` | σ_c | not simulated here: the sigma budget of the `comp_offset` row | 1.7 mV |
 
-The tt column comes from the run of 622fc49 in Results, with all four blocks extracted. The comparator offset
+The tt column comes from the CI run of fec7c9f (`params.json` of its model bench at tt), with all four blocks
+extracted, on the design with the triode pair's Rt up 12 % and vref at 0.159 V. The comparator offset
 sigma is the one parameter not fitted at the corner, because the bench's header holds no mismatch models.
 `compos` measures the sigma in CI against that budget.
 
