@@ -365,6 +365,11 @@ temperature ends and at the passives' opposite extremes, with every block extrac
      - minor
      - The comparator alone finds its trip point by the same binary search, ten decisions, to 0.08 mV.
      - Row ``comp_trip_alone``.
+   * - The datasheet gave code 32's linearity as the product's, left the null's temperature unsaid and gave no
+       rst_n release window for the 64-cycle row.
+     - moderate
+     - Each stated with its condition; ``linearity_stretch_searched`` pending.
+     - Read: crossings' ``dark_mid``, ``lsb``; ``linearity_codes``; frontend's release.
 
 Review of the plan for the whole range and power-down
 -----------------------------------------------------

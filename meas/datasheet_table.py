@@ -20,6 +20,13 @@ SOURCE = {
 }
 DRAWN = "all four blocks extracted"
 
+# The state a row is read in where the specification's text leaves it unsaid: the dc bench reads the transfer at
+# the code at rest, not at the code the power-up search reaches.
+STATE = {
+    "linearity": "at trim code 32, half cell off",
+    "linearity_stretch": "at trim code 32, half cell off",
+}
+
 
 def rows_of(config):
     """Rows in the configuration's order, with the included files' rows first."""
@@ -95,7 +102,8 @@ def table(config, runs, drawn=DRAWN):
             low, tt, high = spread(values.get(row["name"], []))
             cells.append(f"{low} / {tt} / {high}" if low else "not run")
         source = SOURCE.get(row["figure"].split(".")[0], drawn)
-        out.append(f"| {row.get('about', '')} | `{row['name']}` | {limit(row)} | {row.get('unit', '')} | {source} | "
+        about = ", ".join(filter(None, [row.get("about", ""), STATE.get(row["name"])]))
+        out.append(f"| {about} | `{row['name']}` | {limit(row)} | {row.get('unit', '')} | {source} | "
                    + " | ".join(cells) + " |")
     return "\n".join(out)
 

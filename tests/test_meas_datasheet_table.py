@@ -60,6 +60,22 @@ def test_table_holds_every_row_with_its_limit_and_source(tmp_path):
     assert lines[4] == "| Offset | `margin` | sigma: ≤ 1.7 |  | comparator and bias extracted, a copy of the output stage | not run |"
 
 
+def test_linearity_rows_name_the_code_they_are_read_at(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS + """
+[[spec]]
+name = "linearity_stretch"
+figure = "dc.lin_pct_fs"
+max = 0.5
+stretch = true
+about = "Stretch: deviation"
+""")
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.format(limits=tmp_path / "limits.toml"))
+    lines = table(config, [("run", {})]).splitlines()
+    assert lines[2].startswith("| Span | `span` |")
+    assert lines[3].startswith("| Stretch: deviation, at trim code 32, half cell off | `linearity_stretch` | ≤ 0.5 (stretch) |")
+
+
 def test_a_value_that_is_no_number_fails(tmp_path):
     (tmp_path / "values.csv").write_text(VALUES.replace("12.8", "12.8x"))
     with pytest.raises(SystemExit, match="no number"):

@@ -5,8 +5,9 @@ sampling capacitor, from one 1.2 V rail. It is a low-voltage feedback transresis
 at a ground-referenced level by a regulated common gate, the whole photocurrent is mirrored into a triode NMOS
 pair held at about 70 mV drain-source voltage by a feedback device, and a follower takes the pair's gate voltage
 to the output. The transfer is about 13.5 kohm, with 0.20 to 0.46 % of full scale deviation from a straight line
-and 32 to 36 dB of rejection of supply ripple at 100 kHz over the whole supply and temperature range. At power-up a 6-bit SAR search nulls the dark level against
-a reference and centres it with a half-LSB cell, within 64 clock cycles of a 1 MHz clock.
+at trim code 32 (0.19 to 1.26 % at the lowest and highest calibrated codes, 3 and 60) and 32 to 36 dB of rejection
+of supply ripple at 100 kHz over the whole supply and temperature range. At power-up a 6-bit SAR search nulls the
+dark level against a reference and centres it with a half-LSB cell, within 64 clock cycles of a 1 MHz clock.
 
 Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or
 the behavioural model. The sign-off figures come from one whole run of `.ci/run` on a clean clone of commit
@@ -77,10 +78,18 @@ the ends with the least margin are held by rows of their own in CI.
 
 After rst_n is released, tr_cal holds code 32 for 26 cycles while the bias and the DAC line settle, then tries
 one bit in each 5-cycle slot, MSB first, with the comparator strobed in the slot's last cycle. A decision of
-vout above vref clears the trial bit. The half-LSB cell then centres the residue, and done rises 57 cycles after
-the release. From power-up the search ends within 59 cycles at every corner and every end of the ranges, and the dark level
-is then within -2.3 to 2.3 mV of vref over every mismatch sample (limit ±10 mV), within -1.4 to 2.1 mV at slow
-process, 1.08 V and 85 °C, and within -0.5 to 1.0 mV at every end, nominal.
+vout above vref clears the trial bit. The half-LSB cell then centres the residue, and done rises on the 57th
+rising clock edge after the release. The benches release rst_n 1.6 cycles after VDD reaches 90 % and read 59 cycles
+from power-up at every corner and every end of the ranges; a later release delays done cycle for cycle, so the
+64-cycle figure holds when rst_n is released within 6 cycles of VDD reaching 90 %. The dark level is then within
+-2.3 to 2.3 mV of vref over every mismatch sample (limit ±10 mV), within -1.4 to 2.1 mV at slow process, 1.08 V and
+85 °C, and within -0.5 to 1.0 mV at every end, nominal, each read at the supply and temperature of its search.
+
+The null holds at the supply and temperature of the search; the dark level then moves with the die's temperature
+and, less, with the rail, so a change of temperature calls for a new search (a reset). At code 32 in the crossings
+run (nominal, all four blocks extracted, `dark_mid` times `lsb`) the dark level lies 16.0 mV below vref at tt,
+1.2 V, 0 °C and 21.4 mV above it at 85 °C, about 0.44 mV/K, so 20 K of warming moves it about 9 mV of the offset
+row's ±10 mV; at 27 °C it moves 3.9 mV from 1.08 to 1.32 V.
 
 The trim DAC's current is within 1/4 LSB of its end value 15 to 17 cycles before the first strobe at the
 sign-off corners (16 at slow, 1.08 V, 85 °C, and at least 14 at every end), and 5 to 7 cycles before the ripple
@@ -123,7 +132,7 @@ left out, so the clocked comparator's noise is not in it.
 | Whole circuit after power-up calibration: output span from dark to 20 uA, every corner | `function` | ≥ 200 | mV | all four blocks extracted | 220.7 / 266.8 / 346.7 | not run |
 | Dark-level output offset from the target after calibration, fixed-seed mismatch at every corner | `offset_cal` | ≥ -10, ≤ 10 | mV | all four blocks extracted | -2.266 / -1.689 to 1.894 / 2.274 | not run |
 | Dark-level output offset from the target before trim (mid-code), reported | `offset_raw` | none (stretch) | mV | all four blocks extracted | -22.19 / -5.847 to -3.646 / 32.23 | not run |
-| Deviation from the best-fit line over 0 to 20 uA, share of full scale | `linearity` | ≤ 1.5 | % FS | all four blocks extracted | 0.1962 / 0.3598 / 0.4582 | 0.3506 / 0.3597 / 0.4577 |
+| Deviation from the best-fit line over 0 to 20 uA, share of full scale, at trim code 32, half cell off | `linearity` | ≤ 1.5 | % FS | all four blocks extracted | 0.1962 / 0.3598 / 0.4582 | 0.3506 / 0.3597 / 0.4577 |
 | Rejection at 100 kHz, supply ripple over output ripple, 10 uA input | `psrr` | ≥ 24 | dB | all four blocks extracted | 32.4 / 34.18 / 35.82 | 34.25 / 35.01 / 35.42 |
 | -3 dB bandwidth with the 10 pF photodiode, at 1 uA and 20 uA | `bandwidth` | ≥ 200 | kHz | all four blocks extracted | 238.3 / 344.9 to 485.3 / 614.7 | 307.2 / 366.3 to 499.3 / 523.1 |
 | Input-referred current noise at 1 kHz and 10 uA, photocurrent shot noise excluded, from .noise | `noise` | ≤ 20 | pA/rtHz | all four blocks extracted | 12.02 / 13.07 / 14.32 | 13.07 / 13.07 / 13.27 |
@@ -138,7 +147,7 @@ left out, so the clocked comparator's noise is not in it.
 | Worst setup slack of the routed search logic at the slow corner, 5% derate | `flow_setup` | ≥ 0 | ns | routed logic, flow's extraction | 798.8 / 798.8 / 798.8 | not run |
 | Worst hold slack of the routed search logic at the fast corner, 5% derate | `flow_hold` | ≥ 0 | ns | routed logic, flow's extraction | 0.18 / 0.18 / 0.18 | not run |
 | Violations left by the detailed router on the search logic | `flow_route` | ≤ 0 |  | routed logic, flow's extraction | 0 / 0 / 0 | not run |
-| Stretch: deviation from the best-fit line at most 0.5% of full scale | `linearity_stretch` | ≤ 0.5 (stretch) | % FS | all four blocks extracted | 0.1962 / 0.3598 / 0.4582 | 0.3506 / 0.3597 / 0.4577 |
+| Stretch: deviation from the best-fit line at most 0.5% of full scale, at trim code 32, half cell off | `linearity_stretch` | ≤ 0.5 (stretch) | % FS | all four blocks extracted | 0.1962 / 0.3598 / 0.4582 | 0.3506 / 0.3597 / 0.4577 |
 | Stretch: rejection at 100 kHz at least 34 dB | `psrr_stretch` | ≥ 34 (stretch) | dB | all four blocks extracted | 32.4 / 34.18 / 35.82 | 34.25 / 35.01 / 35.42 |
 | R1: photodiode-node ripple over VDD ripple at 100 kHz, 10 uA (ground-referenced input device) | `pd_follow` | ≤ 0.15 |  | all four blocks extracted | 0.008631 / 0.01194 / 0.01881 | 0.006068 / 0.007825 / 0.01075 |
 | R2: trim DAC current change at code 63 between 0 and 20 uA of photocurrent (headroom of the input stack) | `dac_droop` | ≤ 0.25 | LSB | all four blocks extracted | 0.01548 / 0.0206 / 0.03193 | 0.01998 / 0.02062 / 0.02291 |
@@ -324,14 +333,19 @@ simulated from their capacitance extraction in every row that holds them. The pi
 
 ## Unmet and open
 
-Nothing that the sign-off judges is unmet, in CI or at the ends of the ranges. These items stand in
-`signoff/pending`:
+Every binding row of the sign-off is met, in CI and at the ends of the ranges; two stretch rows, printed and
+gating nothing, are not met everywhere. These items stand in `signoff/pending`:
 
 - The trim DAC's source device keeps 26 mV beyond its VDsat at ff and 85 °C (49 mV at tt), short of the 50 mV
   budget of the input stack. The current change that margin protects is met (DAC droop 0.023 LSB, step
   0.234 LSB per 10 mV at ff).
 - The stretch row of 34 dB rejection at 100 kHz reads 33.52 dB at ss_1p08V_0C and 32.40 dB at slow MOS, 1.08 V,
   0 °C with best-case passives. The output ripple scales with Rt, which rose 12 % for the span at fast and cold.
+- The stretch row of 0.5 % deviation from the best-fit line is read at trim code 32 with the half cell off, where
+  it holds. At the code the power-up search reaches at slow process and 0 °C, a higher code with the half cell on,
+  the deviation exceeds 0.5 %; no bench of the sign-off reads it at the searched code. At the lowest and highest
+  calibrated codes, 3 and 60, `linearity_codes` reads 0.78 to 0.84 % at tt and up to 1.26 % at ss, code 3, in
+  the CI run of fec7c9f.
 - The bias's gp diode stays at L 16 against its legs' L 32, because at L 32 the start-up misses its own row at
   fast, 1.08 V, 85 °C.
 - The second gain range and power-down are not built yet.
