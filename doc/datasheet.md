@@ -1,13 +1,14 @@
 # biltrim_transresistor: photocurrent front end for PPG, IHP SG13G2
 
 The IP turns the photocurrent of an optical heart-rate (PPG) photodiode, 0 to 20 uA, into a voltage for an ADC's
-sampling capacitor, from one 1.2 V rail. It is a low-voltage feedback transresistor: the photodiode node is held
-at a ground-referenced level by a regulated common gate, the whole photocurrent is mirrored into a triode NMOS
-pair held at about 70 mV drain-source voltage by a feedback device, and a follower takes the pair's gate voltage
-to the output. The transfer is about 13.5 kohm, with 0.20 to 0.46 % of full scale deviation from a straight line
-at trim code 32 (0.19 to 1.26 % at the lowest and highest calibrated codes, 3 and 60) and 32 to 36 dB of rejection
-of supply ripple at 100 kHz over the whole supply and temperature range. At power-up a 6-bit SAR search nulls the
-dark level against a reference and centres it with a half-LSB cell, within 64 clock cycles of a 1 MHz clock.
+sampling capacitor, from one 1.2 V rail. It is a low-voltage feedback transresistor: the photodiode node is held at
+a ground-referenced level by a regulated common gate, the whole photocurrent is mirrored into a triode NMOS pair
+held at about 70 mV drain-source voltage by a feedback device, and a follower takes the pair's gate voltage to the
+output. The transfer is about 13.5 kohm, with 0.20 to 0.46 % of full scale deviation from a straight line at trim
+code 32 (0.19 to 1.26 % at the lowest and highest calibrated codes, 3 and 60) and 32 to 36 dB of rejection of
+supply ripple at 100 kHz over the whole supply and temperature range (CI run of fec7c9f and the crossings run, all
+four blocks extracted). At power-up a 6-bit SAR search nulls the dark level against a reference and centres it with
+a half-LSB cell, within 64 clock cycles of a 1 MHz clock.
 
 Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or
 the behavioural model. The sign-off figures come from one whole run of `.ci/run` on a clean clone of commit
@@ -76,14 +77,15 @@ the ends with the least margin are held by rows of their own in CI.
 
 ## Power-up and calibration
 
-After rst_n is released, tr_cal holds code 32 for 26 cycles while the bias and the DAC line settle, then tries
-one bit in each 5-cycle slot, MSB first, with the comparator strobed in the slot's last cycle. A decision of
-vout above vref clears the trial bit. The half-LSB cell then centres the residue, and done rises on the 57th
-rising clock edge after the release. The benches release rst_n 1.6 cycles after VDD reaches 90 % and read 59 cycles
-from power-up at every corner and every end of the ranges; a later release delays done cycle for cycle, so the
-64-cycle figure holds when rst_n is released within 6 cycles of VDD reaching 90 %. The dark level is then within
--2.3 to 2.3 mV of vref over every mismatch sample (limit ±10 mV), within -1.4 to 2.1 mV at slow process, 1.08 V and
-85 °C, and within -0.5 to 1.0 mV at every end, nominal, each read at the supply and temperature of its search.
+After rst_n is released, tr_cal holds code 32 for 26 cycles while the bias and the DAC line settle, then tries one
+bit in each 5-cycle slot, MSB first, with the comparator strobed in the slot's last cycle. A decision of vout above
+vref clears the trial bit. The half-LSB cell then centres the residue, and done rises on the 57th rising clock edge
+after the release. The benches release rst_n 1.6 cycles after VDD reaches 90 % and read 59 cycles from power-up at
+every corner and every end of the ranges (CI run of fec7c9f and the crossings run, all four blocks extracted); a
+later release delays done cycle for cycle, so the 64-cycle figure holds when rst_n is released within 6 cycles of
+VDD reaching 90 %. The dark level is then within -2.3 to 2.3 mV of vref over every mismatch sample (limit ±10 mV),
+within -1.4 to 2.1 mV at slow process, 1.08 V and 85 °C, and within -0.5 to 1.0 mV at every end, nominal, each read
+at the supply and temperature of its search.
 
 The null holds at the supply and temperature of the search; the dark level then moves with the die's temperature
 and, less, with the rail, so a change of temperature calls for a new search (a reset). At code 32 in the crossings
@@ -343,9 +345,8 @@ gating nothing, are not met everywhere. These items stand in `signoff/pending`:
   0 °C with best-case passives. The output ripple scales with Rt, which rose 12 % for the span at fast and cold.
 - The stretch row of 0.5 % deviation from the best-fit line is read at trim code 32 with the half cell off, where
   it holds. At the code the power-up search reaches at slow process and 0 °C, a higher code with the half cell on,
-  the deviation exceeds 0.5 %; no bench of the sign-off reads it at the searched code. At the lowest and highest
-  calibrated codes, 3 and 60, `linearity_codes` reads 0.78 to 0.84 % at tt and up to 1.26 % at ss, code 3, in
-  the CI run of fec7c9f.
+  the deviation exceeds 0.5 %; no bench of the sign-off reads it at the searched code, and `linearity_codes`
+  exceeds it at codes 3 and 60 at tt (CI run of fec7c9f, extracted; `doc/notes/linearity-searched-code.md`).
 - The bias's gp diode stays at L 16 against its legs' L 32, because at L 32 the start-up misses its own row at
   fast, 1.08 V, 85 °C.
 - The second gain range and power-down are not built yet.
